@@ -1,0 +1,42 @@
+"""Paths and corner headers for ngspice runs on the SKY130 kit."""
+
+import os
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# name: (process section, temperature in C, supply in V), as in signoff/corners.limits.toml
+CORNERS = {
+    "tt": ("tt", 27.0, 1.8),
+    "ss_cold": ("ss", -40.0, 1.62),
+    "ff_hot": ("ff", 85.0, 1.98),
+}
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+}
+
+
+def header(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    process, temp, _ = CORNERS[corner]
+    if not LIBRARY.is_file():
+        raise FileNotFoundError(f"kit library not found: {LIBRARY}")
+    return f".lib {LIBRARY} {process}\n.temp {temp:g}\n"
+
+
+def run_ngspice(deck_text, folder):
+    """Run one batch deck in its own folder, one thread, and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+    return log
