@@ -1,0 +1,28 @@
+* Shared testbench harness: the deck drives SUPB and defines b4 to b0 and test.
+
+* SUPPLY AND REFERENCE
+* VSWEEP is zero in a transient, so a DC sweep of it sets the supply alone.
+VSWEEP SUP SUPB dc 0
+RSUP SUP VDD 10
+CDEC VDD 0 1n
+BREF REFS 0 V=min(v(VDD),{vref})
+RREF REFS VREF 10k
+
+* TRIM PINS AND TEST, FROM LOGIC ON THE SAME SUPPLY
+BT4 T4S 0 V={b4}*v(VDD)
+BT3 T3S 0 V={b3}*v(VDD)
+BT2 T2S 0 V={b2}*v(VDD)
+BT1 T1S 0 V={b1}*v(VDD)
+BT0 T0S 0 V={b0}*v(VDD)
+BTEST TESTS 0 V={test}*v(VDD)
+RT4 T4S TRIM4 10k
+RT3 T3S TRIM3 10k
+RT2 T2S TRIM2 10k
+RT1 T1S TRIM1 10k
+RT0 T0S TRIM0 10k
+RTEST TESTS TEST 10k
+
+* MONITOR AND ITS LOADS
+XDUT VDD 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST RST_N CMP wadrail
+CRST RST_N 0 1p
+CCMP CMP 0 50f

@@ -1,0 +1,25 @@
+Wadrail ramp: power-up from 0 V to 1.8 V in tramp, middle trim code
+.include $ROOT/spice/wadrail.spice
+
+.param b4=1 b3=0 b2=0 b1=0 b0=0 test=0
+.csparam tstop={tramp+400u}
+
+VSUP SUPB 0 dc 0 PWL(0 0 {tramp} 1.8)
+.include $ROOT/benches/harness.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(cmp) v(vdd) v(rst_n)
+
+* STATIC RISING TRIP AT THE SAME CORNER AND CODE
+dc VSWEEP 1.45 1.85 0.2m
+wrdata rise.txt v(cmp) v(vdd)
+
+* RAMP
+tran 50n $&tstop 0 0.5u
+wrdata tran.txt v(vdd) v(rst_n)
+.endc
+
+.end
