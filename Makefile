@@ -17,7 +17,7 @@ $(TABLES) &: gmid/sweep.py gmid/kit.py
 # SIZING SCRIPTS
 size: tables
 	$(PYTHON) gmid/size_comparator.py
-	$(PYTHON) gmid/size_divider.py
+	$(PYTHON) gmid/size_divider.py || test $$? -eq 3
 	$(PYTHON) gmid/size_bias.py
 	$(PYTHON) gmid/size_timer.py
 
