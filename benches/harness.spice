@@ -1,8 +1,10 @@
 * Shared testbench harness: the deck drives SUPB and defines b4 to b0 and test.
 
 * SUPPLY AND REFERENCE
-* VSWEEP is zero in a transient, so a DC sweep of it sets the supply alone.
-VSWEEP SUP SUPB dc 0
+* VSWEEP adds the trip searches to the deck's own supply. It is zero unless a search sets its
+* DC value (operating points) or its ramp (transients, with main = 0 to silence the deck's supply).
+.param main=1 sweep_from=0 sweep_to=0 sweep_time=1.7m
+VSWEEP SUP SUPB dc 0 PWL(0 {sweep_from} 20u {sweep_from} {20u+sweep_time} {sweep_to})
 RSUP SUP VDD 10
 CDEC VDD 0 1n
 BREF REFS 0 V=min(v(VDD),{vref})

@@ -114,18 +114,30 @@ def window(time, values, start, stop):
 
 # BENCHES
 
+def falling_trip(folder, name="fall_v"):
+    """Falling trip that the deck bisected with operating points."""
+    path = Path(folder) / "static.txt"
+    timing = read_timing(path)
+    if name not in timing:
+        raise MeasureError(f"{path} lacks {name}")
+    return timing[name]
+
+
+def rising_trip(folder):
+    """Supply at which CMP rises during the deck's slow ramp from below the falling trip."""
+    table = read_table(Path(folder) / "rise.txt")
+    time = column(table, "time")
+    vdd = column(table, "v(vdd)")
+    instant = first_crossing(time, column(table, "v(cmp)") / vdd, HALF, "rise",
+                             what="rising trip on the ramp")
+    return value_at(time, vdd, instant)
+
+
 def trip_figures(folder):
-    """Falling and rising trip from supply sweeps, and the untrimmed falling trip."""
-    folder = Path(folder)
-    figures = {}
-    for name, file, direction in (("fall", "fall.txt", "fall"), ("rise", "rise.txt", "rise"),
-                                  ("untrimmed", "untrimmed.txt", "fall")):
-        table = read_table(folder / file)
-        vdd = column(table, "v(vdd)")
-        ratio = column(table, "v(cmp)") / vdd
-        figures[name] = first_crossing(vdd, ratio, HALF, direction, what=f"{name} trip")
-    return {"fall_v": figures["fall"], "hyst_mv": (figures["rise"] - figures["fall"]) * 1e3,
-            "untrimmed_v": figures["untrimmed"]}
+    """Falling and rising trip after trim, and the untrimmed falling trip."""
+    fall = falling_trip(folder)
+    return {"fall_v": fall, "hyst_mv": (rising_trip(folder) - fall) * 1e3,
+            "untrimmed_v": falling_trip(folder, "untrimmed_v")}
 
 
 def trim_figures(folder):
@@ -140,13 +152,6 @@ def trim_figures(folder):
             "step_mv": float(np.max(np.abs(np.diff(trips)))) * 1e3}
 
 
-def static_trip(folder, file, direction):
-    table = read_table(Path(folder) / file)
-    vdd = column(table, "v(vdd)")
-    return first_crossing(vdd, column(table, "v(cmp)") / vdd, HALF, direction,
-                          what=f"static trip in {file}")
-
-
 def transient(folder):
     table = read_table(Path(folder) / "tran.txt")
     time = column(table, "time")
@@ -158,7 +163,7 @@ def transient(folder):
 
 def ramp_figures(folder):
     """Reset asserted from 1.0 V to the rising trip, and the release after the rising trip."""
-    rise = static_trip(folder, "rise.txt", "rise")
+    rise = rising_trip(folder)
     _, time, vdd, rst, ratio = transient(folder)
     start = first_crossing(time, vdd, ASSERT_FROM_VDD, "rise", what="supply at 1.0 V")
     trip = first_crossing(time, vdd, rise, "rise", after=start, what="supply at the rising trip")
@@ -284,8 +289,8 @@ class Sequence:
 def cycle_figures(folder):
     folder = Path(folder)
     timing = read_timing(folder / "timing.txt")
-    fall = static_trip(folder, "fall.txt", "fall")
-    rise = static_trip(folder, "rise.txt", "rise")
+    fall = falling_trip(folder)
+    rise = rising_trip(folder)
     _, time, vdd, rst, _ = transient(folder)
     run = Sequence(time, vdd, rst, fall, rise)
 
@@ -307,7 +312,10 @@ def cycle_figures(folder):
     asserted = run.brown_out(timing["sag1_t"], "sag to 1.0 V")
     if asserted is not None:
         back_t = timing["sag1_t"] + timing["sag_hold"]
-        if run.highest(asserted, back_t) > ASSERTED:
+        # the window opens exactly at the threshold, so a bounce shows as a later rising crossing
+        bounces = [instant for instant in crossings(time, run.ratio, ASSERTED, "rise")
+                   if asserted < instant <= back_t]
+        if bounces:
             run.fail("sag to 1.0 V: reset not held asserted")
         back = run.crossing(vdd, rise, "rise", back_t, "sag to 1.0 V: return past the rising trip")
         if back is not None:

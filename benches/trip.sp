@@ -3,7 +3,7 @@ Wadrail trip: trim search at 27 C and 1.600 V, then supply sweeps at the corner 
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 test=1
 
-VSUP SUPB 0 dc 1.6
+VSUP SUPB 0 dc 1.6 PWL(0 {1.6*main} 1 {1.6*main})
 .include $ROOT/benches/harness.spice
 
 .control
@@ -19,7 +19,7 @@ alterparam b4 = 1
 reset
 dc temp 27 27 1
 set k4 = 1
-if v(cmp)[0] < 0.8
+if v(cmp) < 0.8
   set k4 = 0
   alterparam b4 = 0
 end
@@ -27,7 +27,7 @@ alterparam b3 = 1
 reset
 dc temp 27 27 1
 set k3 = 1
-if v(cmp)[0] < 0.8
+if v(cmp) < 0.8
   set k3 = 0
   alterparam b3 = 0
 end
@@ -35,7 +35,7 @@ alterparam b2 = 1
 reset
 dc temp 27 27 1
 set k2 = 1
-if v(cmp)[0] < 0.8
+if v(cmp) < 0.8
   set k2 = 0
   alterparam b2 = 0
 end
@@ -43,7 +43,7 @@ alterparam b1 = 1
 reset
 dc temp 27 27 1
 set k1 = 1
-if v(cmp)[0] < 0.8
+if v(cmp) < 0.8
   set k1 = 0
   alterparam b1 = 0
 end
@@ -51,22 +51,51 @@ alterparam b0 = 1
 reset
 dc temp 27 27 1
 set k0 = 1
-if v(cmp)[0] < 0.8
+if v(cmp) < 0.8
   set k0 = 0
   alterparam b0 = 0
 end
 let code = 16*$k4 + 8*$k3 + 4*$k2 + 2*$k1 + $k0
 print code
 
-* TRIMMED TRIPS AT THE CORNER TEMPERATURE
-alterparam test = 0
-reset
-dc VSUP 1.80 1.45 -0.1m
-wrdata fall.txt v(cmp) v(vdd)
-dc VSUP 1.45 1.80 0.1m
-wrdata rise.txt v(cmp) v(vdd)
+* TRIMMED FALLING TRIP AT THE CORNER TEMPERATURE
+* TEST high holds the hysteresis switch open, so every operating point has one state. The
+* sign-off's ngspice solves each DC point afresh, which would lose the state of a DC sweep.
+set low = 0
+set high = 300000
+repeat 16
+  let middle = floor(($low + $high)/2)
+  set middle = "$&middle"
+  alter VSUP dc = 1.45+$middle*1e-6
+  op
+  if v(cmp) > 0.5*v(vdd)
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let fall_v = 1.45 + ($low + $high)*0.5e-6
+echo "fall_v $&fall_v" > static.txt
 
-* UNTRIMMED TRIP, MIDDLE CODE AT 27 C
+* TRIMMED RISING TRIP
+* A ramp of 20 mV/ms from just below the falling trip holds the reset state until the rise.
+alterparam test = 0
+alterparam main = 0
+let from = fall_v - 5m
+let to = fall_v + 85m
+alterparam sweep_from = $&from
+alterparam sweep_to = $&to
+alterparam sweep_time = 4.5m
+reset
+tran 1u 4.55m 0 1u
+wrdata rise.txt v(cmp) v(vdd)
+destroy all
+
+* UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
+alterparam main = 1
+alterparam sweep_from = 0
+alterparam sweep_to = 0
 alterparam b4 = 1
 alterparam b3 = 0
 alterparam b2 = 0
@@ -74,8 +103,22 @@ alterparam b1 = 0
 alterparam b0 = 0
 alterparam test = 1
 reset
-dc VSUP 1.80 1.45 -0.1m temp 27 27 1
-wrdata untrimmed.txt v(cmp) v(vdd)
+set low = 0
+set high = 300000
+repeat 16
+  let middle = floor(($low + $high)/2)
+  set middle = "$&middle"
+  alter VSUP dc = 1.45+$middle*1e-6
+  dc temp 27 27 1
+  if v(cmp) > 0.5*v(vdd)
+    set high = $middle
+  else
+    set low = $middle
+  end
+  destroy all
+end
+let untrimmed_v = 1.45 + ($low + $high)*0.5e-6
+echo "untrimmed_v $&untrimmed_v" >> static.txt
 .endc
 
 .end

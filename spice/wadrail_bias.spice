@@ -48,15 +48,40 @@ XRK3  OK2  OK3  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XRK4  OK3  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XCK   OKA  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* LOW-SUPPLY FLAG
+* Below about 1.1 V at ss_cold no PMOS can pull OKB up, so the flag above stays high after the
+* reference has stopped. OKN needs no PMOS: the resistor pulls it to VDD once the copies stop
+* sinking, and XI2M then holds BIAS_OK low. The copies sink 200 nA, which holds OKN below
+* 0.35 V through 8 MOhm at every corner supply. A longer resistor would be slower, because its
+* own capacitance grows with its length. XCN makes OKN follow a fast supply return.
+XN5A  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 23, unit copy of XM1, 20 nA
+XN5B  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5C  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5D  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5E  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5F  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5G  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5H  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5I  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XN5J  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
+XRN1  VDD  ON1  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+XRN2  ON1  ON2  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+XRN3  ON2  ON3  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+XRN4  ON3  ON4  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+XRN5  ON4  OKN  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+XCN   VDD  OKN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
 * FLAG INVERTERS
 XI1P  OKB  OKA  NI1  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, limits crowbar with OKA near 1 V
 XI1Q  NI1  OKA  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the weak pull-up
 XI1N  OKB  OKA  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide input, threshold near 0.45 V
 * OKB is coupled to VDD so that it follows fast supply edges that its weak pull-up cannot.
 XCB   VDD  OKB  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XI2P  BIAS_OK OKB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise, so that BIAS_OK does not follow a supply step
+XI2Q  NQ   OKN  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, opens the pull-up while OKN is high
+XI2P  BIAS_OK OKB NQ VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise, so that BIAS_OK does not follow a supply step
 XI2N  BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 XCO   BIAS_OK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XI2M  BIAS_OK OKN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls BIAS_OK low once the reference stops, at any supply above Vtn
 
 * START-UP
 * The kick feeds the diode XM1 while BIAS_OK is low; the resistor limits how far it can push the pair, so the kick cannot flood the flag.

@@ -20,11 +20,19 @@ def write_timing(path, values):
     path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
 
 
-def sweep(path, start, stop, trip, direction):
-    """Supply sweep whose comparator output switches at trip."""
-    vdd = np.linspace(start, stop, 2001)
-    above = vdd > trip
-    write_table(path, {"v-sweep": vdd, "v(cmp)": np.where(above, vdd, 0.0), "v(vdd)": vdd})
+def static(folder, fall, untrimmed=None):
+    values = {"fall_v": fall}
+    if untrimmed is not None:
+        values["untrimmed_v"] = untrimmed
+    write_timing(folder / "static.txt", values)
+
+
+def rise_ramp(folder, fall, rise, slope=50.0):
+    """Slow ramp from 5 mV below the falling trip, with CMP rising at the rising trip."""
+    time = np.linspace(0, 1.8e-3, 18001)
+    vdd = fall - 5e-3 + slope * np.maximum(time - 20e-6, 0.0)
+    write_table(folder / "rise.txt", {"time": time, "v(cmp)": np.where(vdd > rise, vdd, 0.0),
+                                      "v(vdd)": vdd})
 
 
 def piecewise(time, points):
@@ -54,15 +62,21 @@ def test_first_crossing_after_and_missing():
 # FILES
 
 def test_garbled_table_fails():
-    with pytest.raises(measure.MeasureError, match="fall_garbled.txt:3"):
-        measure.read_table(CASES / "fall_garbled.txt")
+    with pytest.raises(measure.MeasureError, match="rise_garbled.txt:3"):
+        measure.read_table(CASES / "rise_garbled.txt")
 
 
 def test_missing_column_fails(tmp_path):
-    shutil.copy(CASES / "fall_no_cmp.txt", tmp_path / "fall.txt")
-    sweep(tmp_path / "rise.txt", 1.45, 1.8, 1.645, "rise")
-    sweep(tmp_path / "untrimmed.txt", 1.8, 1.45, 1.6, "fall")
+    shutil.copy(CASES / "rise_no_cmp.txt", tmp_path / "rise.txt")
+    static(tmp_path, 1.601, 1.58)
     with pytest.raises(measure.MeasureError, match="v\\(cmp\\)"):
+        measure.trip_figures(tmp_path)
+
+
+def test_missing_static_figure_fails(tmp_path):
+    static(tmp_path, 1.601)
+    rise_ramp(tmp_path, 1.601, 1.646)
+    with pytest.raises(measure.MeasureError, match="untrimmed_v"):
         measure.trip_figures(tmp_path)
 
 
@@ -85,20 +99,25 @@ def test_main_fails_on_a_missing_folder(tmp_path, capsys):
 # TRIP AND TRIM
 
 def test_trip_figures(tmp_path):
-    sweep(tmp_path / "fall.txt", 1.8, 1.45, 1.601, "fall")
-    sweep(tmp_path / "rise.txt", 1.45, 1.8, 1.646, "rise")
-    sweep(tmp_path / "untrimmed.txt", 1.8, 1.45, 1.58, "fall")
+    static(tmp_path, 1.601, 1.58)
+    rise_ramp(tmp_path, 1.601, 1.646)
     figures = measure.trip_figures(tmp_path)
-    assert figures["fall_v"] == pytest.approx(1.601, abs=3e-4)
-    assert figures["hyst_mv"] == pytest.approx(45.0, abs=0.5)
-    assert figures["untrimmed_v"] == pytest.approx(1.58, abs=3e-4)
+    assert figures["fall_v"] == pytest.approx(1.601, abs=1e-9)
+    assert figures["hyst_mv"] == pytest.approx(45.0, abs=0.1)
+    assert figures["untrimmed_v"] == pytest.approx(1.58, abs=1e-9)
 
 
 def test_hysteresis_sign(tmp_path):
-    sweep(tmp_path / "fall.txt", 1.8, 1.45, 1.646, "fall")
-    sweep(tmp_path / "rise.txt", 1.45, 1.8, 1.601, "rise")
-    sweep(tmp_path / "untrimmed.txt", 1.8, 1.45, 1.6, "fall")
-    assert measure.trip_figures(tmp_path)["hyst_mv"] == pytest.approx(-45.0, abs=0.5)
+    static(tmp_path, 1.646, 1.6)
+    rise_ramp(tmp_path, 1.6, 1.601)
+    assert measure.trip_figures(tmp_path)["hyst_mv"] == pytest.approx(-45.0, abs=0.1)
+
+
+def test_rising_trip_needs_a_rise(tmp_path):
+    static(tmp_path, 1.601, 1.58)
+    rise_ramp(tmp_path, 1.601, 1.9)
+    with pytest.raises(measure.MeasureError, match="rising trip"):
+        measure.trip_figures(tmp_path)
 
 
 def test_trim_range_and_widest_step(tmp_path):
@@ -178,7 +197,8 @@ def test_ramp_release_is_timed_from_the_static_rising_trip(tmp_path):
     # the bench's comparator rises late, at 60 us; the release at 180 us counts from the trip
     rst = piecewise(time, [(0, 0), (180e-6, 0), (180.2e-6, 1.8), (500e-6, 1.8)])
     write_table(tmp_path / "tran.txt", {"time": time, "v(vdd)": vdd, "v(rst_n)": rst})
-    sweep(tmp_path / "rise.txt", 1.45, 1.85, 1.65, "rise")
+    static(tmp_path, 1.605)
+    rise_ramp(tmp_path, 1.605, 1.65)
     figures = measure.ramp_figures(tmp_path)
     trip_time = 10e-6 * 1.65 / 1.8
     assert figures["release_us"] == pytest.approx((180.1e-6 - trip_time) * 1e6, abs=0.05)
@@ -192,7 +212,8 @@ def test_ramp_early_high_reset_is_seen(tmp_path):
     rst = piecewise(time, [(0, 0), (6e-6, 0), (6.5e-6, 0.5), (7e-6, 0), (150e-6, 0),
                            (150.2e-6, 1.8), (500e-6, 1.8)])
     write_table(tmp_path / "tran.txt", {"time": time, "v(vdd)": vdd, "v(rst_n)": rst})
-    sweep(tmp_path / "rise.txt", 1.45, 1.85, 1.65, "rise")
+    static(tmp_path, 1.605)
+    rise_ramp(tmp_path, 1.605, 1.65)
     assert measure.ramp_figures(tmp_path)["assert_max"] == pytest.approx(0.5 / (0.65 * 1.8), rel=0.01)
 
 
@@ -202,7 +223,7 @@ CYCLE_TIMING = {"brownout_t": 500e-6, "sag1_t": 1000e-6, "sag2_t": 1500e-6, "sag
                 "down_t": 2000e-6, "up2_t": 3100e-6, "end_t": 3500e-6}
 
 
-def cycle_case(tmp_path, reset_after_deep_sag=True):
+def cycle_case(tmp_path, reset_after_deep_sag=True, bounce_in_sag=False):
     """A monitor that behaves as specified, with trips of 1.600 V and 1.645 V."""
     supply = [(0, 0), (10e-6, 1.8), (400e-6, 1.8), (410e-6, 1.62), (500e-6, 1.62),
               (501e-6, 1.5), (512e-6, 1.5), (512.1e-6, 1.8),
@@ -215,6 +236,8 @@ def cycle_case(tmp_path, reset_after_deep_sag=True):
              (1200e-6, low), (1200.2e-6, high), (1500e-6, high), (1500.1e-6, low),
              (1700e-6, low), (1700.2e-6, high), (2130e-6, high), (2130.2e-6, low),
              (3209e-6, low), (3209.2e-6, high), (3500e-6, high)]
+    if bounce_in_sag:
+        state = sorted(state + [(1050e-6, low), (1050.1e-6, 0.3), (1050.2e-6, low)])
     if not reset_after_deep_sag:
         state = [point if not 1500e-6 <= point[0] <= 1700.2e-6 else (point[0], high)
                  for point in state]
@@ -222,8 +245,8 @@ def cycle_case(tmp_path, reset_after_deep_sag=True):
     vdd = piecewise(time, supply)
     write_table(tmp_path / "tran.txt", {"time": time, "v(vdd)": vdd,
                                         "v(rst_n)": piecewise(time, state) * vdd})
-    sweep(tmp_path / "fall.txt", 1.85, 1.45, 1.600, "fall")
-    sweep(tmp_path / "rise.txt", 1.45, 1.85, 1.645, "rise")
+    static(tmp_path, 1.600)
+    rise_ramp(tmp_path, 1.600, 1.645)
     write_timing(tmp_path / "timing.txt", CYCLE_TIMING)
 
 
@@ -239,3 +262,9 @@ def test_cycle_counts_a_missing_reset_after_a_deep_sag(tmp_path):
     figures, errors = measure.cycle_figures(tmp_path)
     assert figures["errors"] >= 1
     assert any("sag to 0.5 V" in text for text in errors)
+
+
+def test_cycle_counts_a_bounce_during_the_sag_to_1_v(tmp_path):
+    cycle_case(tmp_path, bounce_in_sag=True)
+    figures, errors = measure.cycle_figures(tmp_path)
+    assert errors == ["sag to 1.0 V: reset not held asserted"]
