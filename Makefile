@@ -20,6 +20,7 @@ size: tables
 	$(PYTHON) gmid/size_divider.py || test $$? -eq 3
 	$(PYTHON) gmid/size_bias.py
 	$(PYTHON) gmid/size_timer.py
+	$(PYTHON) gmid/size_buffer.py
 
 # EVERY BENCH AT THE TYPICAL CORNER
 tt:

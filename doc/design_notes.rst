@@ -52,6 +52,18 @@ Bias
   up to 165 nA, lowest running supply up to 1.40 V) were widened to the values that the
   netlist reaches. They are design goals of the block, not limits of the specification.
 
+- **BIAS_OK stuck high at 1.0 V, ss_cold.** In the cycle bench at ss_cold the sag to 1.0 V
+  asserted reset only 62.9 us after the falling trip (``signoff sim`` of the cycle bench).
+  The flag node fell at once, but the first flag inverter could not pull up, because its
+  PMOS sees 1.0 V of VSG against a |Vtp| of 1.14 V. Reset then waited for the timer, whose
+  discharge current dies with the reference. We first added NMOS copies of the reference that
+  sink against a resistor to VDD. That reached only 20.2 us, because at 1.0 V and ss_cold the
+  starved reference still delivers about 17% of its current, and the margin between that
+  residue and the normal copy current was too thin. The fix reads the flag node (OKA) with an
+  NMOS against an 8 MOhm res_high_po to VDD (XN5). This inverter needs no PMOS, and its
+  output holds BIAS_OK low through XI2M at any supply above Vtn. After the fix the cycle bench
+  shows no error at any corner.
+
 Timer and buffer
 ----------------
 
@@ -97,3 +109,25 @@ Divider
   because the tap crosses 0.9 V 0.35 us after a step to 1.50 V. A lower string resistance
   would cost supply current, so the goal stays missed and the delay bench at ss_cold
   carries the risk.
+
+Benches
+-------
+
+- **DC sweeps under the sign-off's simulator settings.** The sign-off command runs ngspice in
+  HSPICE compatibility mode, which the PDK needs for its treatment of nf. In that mode every
+  point of a DC sweep is solved afresh instead of from the previous point. The bias block then
+  needs gmin stepping at about half of the points, so one whole-circuit sweep of 2000 points
+  took over 30 minutes, and the state of every hysteretic part is lost between points, so the
+  rising trip of such a sweep is wrong (1.615 V against 1.647 V at tt, scratch decks of the
+  whole monitor). The benches therefore find the falling trip by bisection of operating
+  points with TEST high, which opens the hysteresis switch so that each point has one state,
+  and the rising trip by a slow transient ramp from 5 mV below the falling trip. The ramp runs
+  at about 53 mV/ms in the whole-circuit benches and 20 mV/ms in the trip bench, which reads
+  the rising trip about 0.9 mV and 0.35 mV high.
+- **Indexing a one-point vector.** ``v(cmp)[0]`` after ``dc temp 27 27 1`` is an error in that
+  mode, because a one-point vector is a scalar. The trip bench compares ``v(cmp)`` directly.
+- **A crossing counted as a bounce.** The cycle measurement first checked that reset stayed
+  asserted through the sag to 1.0 V by the highest RST_N/VDD in a window that opens at the
+  assertion instant. That window starts exactly on the 0.1 threshold, so rounding flagged an
+  error at ff_hot. The check now looks for a later rising crossing of the threshold instead,
+  and a unit test covers a real bounce.

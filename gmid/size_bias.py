@@ -19,7 +19,7 @@ UNIT = 10e-9  # PMOS mirror unit
 OUTPUT_UNITS = {"IBN_CMP": 4, "IBN_TMR": 2}
 SINK_SHARE = 0.5  # IBP_TMR against the XM1 branch
 COPY_UNITS = 5
-BLOCK_BUDGET = 165e-9  # about 150 nA
+BLOCK_BUDGET = 420e-9  # about 150 nA, and the OKN pull-up
 CORNER_RANGE = (0.7, 1.4)  # output current against tt
 LOW_SUPPLY = 1.45
 FLAG_LEVEL = 0.95  # OKA at tt
@@ -39,6 +39,10 @@ RES_UNITS = 2
 RES_DRAWN = 1690  # um a unit, after the ngspice check at tt
 FLAG_DRAWN = 4850
 FLAG_RES_UNITS = 4
+LOW_FLAG_DRAWN = 1617  # OKN pull-up, one of five units
+LOW_FLAG_UNITS = 5
+LOW_FLAG_MIM = 6.0
+LOW_FLAG_TAU = 5e-6  # OKN rise once OKA has fallen
 MIM_SIDE = 10.0
 MIM_DENSITY = {"tt": 2.0e-15, "ss_cold": 2.23e-15, "ff_hot": 1.77e-15}  # F/um2, kit cap corners
 POLY_SUBSTRATE = 1.06e-4 * 1e-12  # F/um2 under res_high_po
@@ -86,13 +90,13 @@ def resistor_length(value, units, corner="tt", temp=27.0):
     return round(0.5 * (low + high))
 
 
-def flag_time_constant(length, units, corner, temp):
+def flag_time_constant(length, units, corner, temp, mim_side=MIM_SIDE):
     """Rok times the node capacitance; the kit puts half of each unit's substrate cap at each end."""
     weff = effective_width(RES_WIDTH, corner)
     total = units * resistance(RES_WIDTH, length, corner, temp)
     poly = POLY_SUBSTRATE * POLY_CAP_FACTOR[corner] * weff * (length + 2.08)
     # the far units hang further down the ladder, so the top sees about a third of the string's cap
-    node = MIM_DENSITY[corner] * MIM_SIDE ** 2 + poly * units / 3
+    node = MIM_DENSITY[corner] * mim_side ** 2 + poly * units / 3
     return total * node, node
 
 
@@ -146,6 +150,7 @@ def main():
         ("XO2A-B", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "IBN_TMR, two units"),
         ("XO3", "nfet", PAIR_WIDTH * SINK_SHARE, PAIR_LENGTH, None, "IBP_TMR sink"),
         ("XF1A-E", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "flag copy, five units"),
+        ("XN5", "nfet", 2.0, 0.5, None, "switch on OKA, pulls OKN against 8 MOhm"),
     ]
     print(f"\n{'device':9s} {'type':5s} {'W':>5s} {'L':>4s} {'gm/ID':>6s}  role")
     for name, device, width, length_um, gm_id, role in rows:
@@ -156,7 +161,7 @@ def main():
     # CORNERS
     print("\nPredicted with the drawn resistors")
     print(f"{'corner':8s} {'I_ref nA':>8s} {'ratio':>6s} {'IBN_CMP':>8s} {'IBN_TMR':>8s} {'IBP_TMR':>8s} "
-          f"{'OKA V':>6s} {'tau us':>7s} {'VDD min':>8s} {'block nA':>9s}")
+          f"{'OKA V':>6s} {'tau us':>7s} {'OKN us':>7s} {'VDD min':>8s} {'block nA':>9s}")
     reference = None
     for corner, (_, temp, supply) in CORNERS.items():
         nfet = Table("nfet", corner)
@@ -173,10 +178,16 @@ def main():
         vsg = pfet.vgs_for(unit, MIRROR_WIDTH, MIRROR_LENGTH, 0.5)
         # the reference needs the PMOS diode, the drop on R and about 4 UT on the pair and the cascode
         least = vsg + current * r_corner + 8 * thermal_voltage(temp)
-        block = (2 * current + sum(OUTPUT_UNITS.values()) * unit + COPY_UNITS * unit)
+        low_resistor = LOW_FLAG_UNITS * resistance(RES_WIDTH, LOW_FLAG_DRAWN, corner, temp)
+        low_tau, _ = flag_time_constant(LOW_FLAG_DRAWN, LOW_FLAG_UNITS, corner, temp, LOW_FLAG_MIM)
+        block = (2 * current + sum(OUTPUT_UNITS.values()) * unit + COPY_UNITS * unit
+                 + supply / low_resistor)
         outputs = [OUTPUT_UNITS["IBN_CMP"] * unit, OUTPUT_UNITS["IBN_TMR"] * unit, SINK_SHARE * current]
         print(f"{corner:8s} {current * 1e9:8.1f} {ratio:6.2f} {outputs[0] * 1e9:8.1f} {outputs[1] * 1e9:8.1f} "
-              f"{outputs[2] * 1e9:8.1f} {level:6.2f} {tau * 1e6:7.1f} {least:8.2f} {block * 1e9:9.0f}")
+              f"{outputs[2] * 1e9:8.1f} {level:6.2f} {tau * 1e6:7.1f} {low_tau * 1e6:7.1f} {least:8.2f} "
+              f"{block * 1e9:9.0f}")
+        if low_tau > LOW_FLAG_TAU:
+            failures.append(f"{corner}: OKN time constant {low_tau * 1e6:.1f} us")
         if not CORNER_RANGE[0] <= ratio <= CORNER_RANGE[1]:
             failures.append(f"{corner}: current {ratio:.2f} x tt, outside {CORNER_RANGE}")
         if level < FLAG_THRESHOLD[corner] + FLAG_MARGIN:

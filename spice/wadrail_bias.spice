@@ -14,8 +14,8 @@ XM2G  ND   VGN  NR   VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd
 XM2H  ND   VGN  NR   VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 8 of K
 * The cascode shares the pair's gate, so it needs no bias branch; it is 480 times the unit's W/L to hold ND near 0.1 V.
 XMC   LOOP_OUT VGN ND VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=6 ad=5.8 as=7.73 pd=42.32 ps=56.43 $ gm/ID 27, holds the pair's VDS against the supply
-XR1   NR   NR1  VSS sky130_fd_pr__res_high_po w=0.35 l=1690
-XR2   NR1  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1690
+XR1   NR   NR1  VSS sky130_fd_pr__res_high_po w=0.35 l=1690 $ R of n UT ln(K)/I for 20 nA, length set in ngspice
+XR2   NR1  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=1690 $ second half of R
 
 * PMOS MIRROR, 10 NA UNITS
 XM3A  LOOP_OUT LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, diode unit, long L for gm/gds near 2000
@@ -42,45 +42,36 @@ XF1E  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29
 XFG   OKG  VSS  OKC  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 3, headroom gate, upper, in triode
 XFH   OKH  VSS  OKG  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ headroom gate, middle
 XFJ   OKA  VSS  OKH  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 8, headroom gate, lower
-XRK1  OKA  OK1  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
+XRK1  OKA  OK1  VSS sky130_fd_pr__res_high_po w=0.35 l=4850 $ 19 MOhm in four units puts the 50 nA copy near 0.95 V
 XRK2  OK1  OK2  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XRK3  OK2  OK3  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XRK4  OK3  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
-XCK   OKA  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCK   OKA  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ with the resistor's own capacitance, a few us of flag delay
 
 * LOW-SUPPLY FLAG
-* Below about 1.1 V at ss_cold no PMOS can pull OKB up, so the flag above stays high after the
-* reference has stopped. OKN needs no PMOS: the resistor pulls it to VDD once the copies stop
-* sinking, and XI2M then holds BIAS_OK low. The copies sink 200 nA, which holds OKN below
-* 0.35 V through 8 MOhm at every corner supply. A longer resistor would be slower, because its
-* own capacitance grows with its length. XCN makes OKN follow a fast supply return.
-XN5A  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 23, unit copy of XM1, 20 nA
-XN5B  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5C  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5D  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5E  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5F  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5G  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5H  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5I  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XN5J  OKN  VGN  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit
-XRN1  VDD  ON1  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
+* Below about 1.1 V at ss_cold no PMOS can pull OKB up, so the inverter pair above leaves
+* BIAS_OK high after the reference has stopped. XN5 and the resistor form a second inverter
+* on OKA that needs no PMOS: once OKA falls, the resistor pulls OKN to VDD and XI2M holds
+* BIAS_OK low at any supply above Vtn. A longer resistor would be slower, because its own
+* capacitance grows with its length. XCN makes OKN follow a fast supply return.
+XN5   OKN  OKA  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, holds OKN near VSS through 8 MOhm with OKA at 0.75 V or more
+XRN1  VDD  ON1  VSS sky130_fd_pr__res_high_po w=0.35 l=1617 $ 8 MOhm in five units, short for a fast OKN rise
 XRN2  ON1  ON2  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
 XRN3  ON2  ON3  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
 XRN4  ON3  ON4  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
 XRN5  ON4  OKN  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
-XCN   VDD  OKN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCN   VDD  OKN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ couples OKN to a fast supply return
 
 * FLAG INVERTERS
 XI1P  OKB  OKA  NI1  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, limits crowbar with OKA near 1 V
 XI1Q  NI1  OKA  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the weak pull-up
 XI1N  OKB  OKA  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide input, threshold near 0.45 V
 * OKB is coupled to VDD so that it follows fast supply edges that its weak pull-up cannot.
-XCB   VDD  OKB  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB   VDD  OKB  sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ OKB follows supply edges
 XI2Q  NQ   OKN  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, opens the pull-up while OKN is high
 XI2P  BIAS_OK OKB NQ VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise, so that BIAS_OK does not follow a supply step
 XI2N  BIAS_OK OKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
-XCO   BIAS_OK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCO   BIAS_OK VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds BIAS_OK low through a fast supply return
 XI2M  BIAS_OK OKN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls BIAS_OK low once the reference stops, at any supply above Vtn
 
 * START-UP

@@ -26,7 +26,7 @@ XMD10 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 
 XSD   CT   GOODB   NDIS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 
 * TIMING CAPACITOR AND CLEAR
-XCT   CT   VSS sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8
+XCT   CT   VSS sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8 $ C_T, 0.88 pF at tt, about 100 us with 10 nA and the upper threshold
 XCLR  CT   CLR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unstarved, empties C_T in about 15 ns at 1.8 V
 
 * SCHMITT TRIGGER

@@ -1,0 +1,91 @@
+# Wadrail
+
+Wadrail is a trimmed brown-out and power-on-reset monitor for the 1.8 V domain of a SKY130
+image sensor. It holds the active-low reset RST_N through every power-up and whenever the
+supply falls below a falling trip of 1.600 V, which a 5-bit code trims to within 15 mV. The
+rising trip sits 30 to 60 mV higher, and reset is released 50 to 200 us after the supply has
+passed it. Every analog block is sized from gm/ID tables that our scripts build from ngspice
+sweeps of the PDK's nfet_01v8 and pfet_01v8, and every netlist is written by hand except the
+divider, which a script types out from its sizing script.
+
+```
+                 VDD (monitored supply, feeds every block)
+
+TRIM4..0 --> +----------+  TAP  +------------+  GOOD   +----------+  DLY  +----------+
+TEST ------> | divider  |------>| comparator |----+--->|  timer   |------>|  buffer  |--> RST_N
+             | 1-of-32  |       | OTA, B = 2 |    |    | C_T and  |       | NAND and |
+             | tap, R_h |       +------------+    |    | Schmitt  |       | driver   |
+             +----------+        ^    ^     |     |    +----------+       +----------+
+                  ^      VREF ---+    |     +-----|---> CMP  ^                 ^
+                  |                   |           |          |                 |
+                  +------- GOOD ------|-----------+          |                 |
+                                      | bias current         | bias currents   | BIAS_OK
+                                 +-----------------------------------------------+
+                                 | bias: beta multiplier, start-up, BIAS_OK flag |
+                                 +-----------------------------------------------+
+```
+
+## Results
+
+Every figure below is from the schematic (transistor netlists with estimated wire loads),
+made by `signoff sim signoff/wadrail.toml BENCH --corner CORNER` on the netlists of this
+commit. Trip rows give the range over 10 mismatch samples; the other rows are nominal. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V,
+85 C, low R and C).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.6016 | 1.5973 to 1.6020 | 1.5986 to 1.6027 |
+| hysteresis | rising less falling trip (mV) | 30 to 60 | 41.7 to 45.3 | 41.8 to 45.3 | 41.7 to 45.3 |
+| untrimmed | code 16 at 27 C, 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5953 to 1.6106 | 1.5954 to 1.6108 | 1.5953 to 1.6103 |
+| trim_range | highest less lowest code (mV) | at least 90 | 93.04 | 94.54 | 91.47 |
+| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 3.05 |
+| trip_delay | step to 100 mV below the trip (us) | at most 20 | 8.50 | 11.00 | 6.60 |
+| dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.954 | 0.955 | 0.954 |
+| assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps | at most 0.1 | 8.8e-6 | 6.3e-6 | 9.1e-6 |
+| release_delay | rising trip to release, 10 us and 1 ms ramps (us) | 50 to 200 | 99.6, 120.4 | 162.7, 185.0 | 60.7, 79.0 |
+| release_vdd | supply at release (V) | at least 1.6 | 1.800 | 1.800 | 1.789 |
+| idd | supply current, released (uA) | at most 3 (stretch 1.5) | 0.79 | | |
+| startup | reference current after the ramps (nA) | at least 15 | 40.1 | 29.1 | 52.8 |
+| bias_loop | largest self-bias loop gain | at most 0.8 | 0.348 | 0.360 | 0.342 |
+| function_tt, function | wrong reset states in the cycle bench | 0 | 0 | 0 | 0 |
+
+The model, the trim controller and the layouts are not built yet, so rows test_mode,
+model_trip, logic_bench, logic_reset and the flow rows have no figure. signoff/pending lists
+them with every other open item.
+
+## Commands
+
+```
+make tt        # every bench at the typical corner, through signoff sim
+make check     # unit tests of the gm/ID lookup and the measurement code
+```
+
+`make size` builds the gm/ID tables (about 6 minutes on 4 workers) and runs the sizing
+script of each block. `make signoff` runs the whole sign-off, which is what CI runs through
+`.ci/run` together with `make check`.
+
+## Sign-off
+
+The project needs `signoff`, its sign-off command (`signoff help`). Only a run whose last
+line is SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends with
+SIGNOFF OPEN. signoff/wadrail.toml holds the five leaf cells and every bench, and includes the
+locked limits in signoff/wadrail.limits.toml and signoff/corners.limits.toml, which are copied
+unchanged.
+
+## Requirements
+
+- ngspice 45 and the SKY130A PDK under `$PDK_ROOT`
+- Python 3.11 with the packages in requirements.txt (NumPy, pytest, Matplotlib)
+- `signoff`
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| spice/ | one subcircuit a block and the top level wadrail.spice |
+| benches/ | ngspice testbenches, their shared harness and measure.py |
+| gmid/ | table sweep, lookup and one sizing script a block |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and the plot script |
+| tests/ | unit tests, with their inputs in tests/cases |
