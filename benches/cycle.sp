@@ -78,7 +78,9 @@ alterparam sweep_to = 0
 reset
 
 * SEQUENCE
-tran 50n $&end_t 0 0.5u
+* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
+* in one step at an edge of GOOD.
+tran 50n $&end_t 0 0.1u
 wrdata tran.txt v(vdd) v(rst_n)
 echo "brownout_t $&brownout_t" > timing.txt
 echo "sag1_t $&sag1_t" >> timing.txt

@@ -42,7 +42,9 @@ alterparam vlow = $&level
 reset
 
 * STEP
-tran 50n 540u 0 0.5u
+* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
+* in one step at an edge of GOOD.
+tran 50n 540u 0 0.1u
 wrdata tran.txt v(vdd) v(rst_n)
 echo "step_t $&step_t" > timing.txt
 .endc

@@ -13,7 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst_n)
-tran 20n 500u 0 0.5u
+* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
+* in one step at an edge of GOOD.
+tran 20n 500u 0 0.1u
 wrdata tran.txt v(vdd) v(rst_n)
 echo "dip_t $&dip_t" > timing.txt
 echo "end_t $&end_t" >> timing.txt

@@ -13,7 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(rst_n) i(vsup)
-tran 50n 600u 0 0.5u
+* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
+* in one step at an edge of GOOD.
+tran 50n 600u 0 0.1u
 wrdata tran.txt v(vdd) v(rst_n) i(vsup)
 echo "average_from $&average_from" > timing.txt
 echo "average_to $&average_to" >> timing.txt

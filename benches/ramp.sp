@@ -53,7 +53,9 @@ alterparam sweep_to = 0
 reset
 
 * RAMP
-tran 50n $&tstop 0 0.5u
+* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
+* in one step at an edge of GOOD.
+tran 50n $&tstop 0 0.1u
 wrdata tran.txt v(vdd) v(rst_n)
 .endc
 

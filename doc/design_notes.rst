@@ -131,3 +131,9 @@ Benches
   assertion instant. That window starts exactly on the 0.1 threshold, so rounding flagged an
   error at ff_hot. The check now looks for a later rising crossing of the threshold instead,
   and a unit test covers a real bounce.
+- **The clear latch flipped in one time step.** With time steps of up to 0.5 us the delay
+  bench at tt read 3.5 us instead of 8.8 us. In a single step at the falling edge of GOOD the
+  solver moved C_T from 1.55 V to 0 V, DLY low and CLR high together, which is the other
+  consistent state of the loop through the Schmitt trigger and the clear gate. A real
+  capacitor discharges at 200 nA and takes about 3 us. Every transient bench now limits the
+  step to 0.1 us, and the delay at ff_hot then reads 7.1 us, with GOOD falling after 4.0 us.
