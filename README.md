@@ -38,14 +38,14 @@ corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (
 | trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.6016 | 1.5973 to 1.6020 | 1.5986 to 1.6027 |
 | hysteresis | rising less falling trip (mV) | 30 to 60 | 41.7 to 45.3 | 41.8 to 45.3 | 41.7 to 45.3 |
 | untrimmed | code 16 at 27 C, 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5953 to 1.6106 | 1.5954 to 1.6108 | 1.5953 to 1.6103 |
-| trim_range | highest less lowest code (mV) | at least 90 | 93.04 | 94.54 | 91.47 |
+| trim_range | highest less lowest code (mV) | at least 90 | 93.02 | 94.54 | 91.47 |
 | trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 3.05 |
-| trip_delay | step to 100 mV below the trip (us) | at most 20 | 8.50 | 11.00 | 6.60 |
-| dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.954 | 0.955 | 0.954 |
-| assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps | at most 0.1 | 8.8e-6 | 6.3e-6 | 9.1e-6 |
-| release_delay | rising trip to release, 10 us and 1 ms ramps (us) | 50 to 200 | 99.6, 120.4 | 162.7, 185.0 | 60.7, 79.0 |
+| trip_delay | step to 100 mV below the trip (us) | at most 20 | 8.78 | 11.26 | 7.09 |
+| dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.953 | 0.954 |
+| assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps | at most 0.1 | 8.7e-6 | 7.9e-6 | 9.0e-6 |
+| release_delay | rising trip to release, 10 us and 1 ms ramps (us) | 50 to 200 | 112.5, 121.0 | 178.5, 185.4 | 70.3, 79.5 |
 | release_vdd | supply at release (V) | at least 1.6 | 1.800 | 1.800 | 1.789 |
-| idd | supply current, released (uA) | at most 3 (stretch 1.5) | 0.79 | | |
+| idd | supply current, released (uA) | at most 3 (stretch 1.5), at tt | 0.82 | 0.73 | 1.08 |
 | startup | reference current after the ramps (nA) | at least 15 | 40.1 | 29.1 | 52.8 |
 | bias_loop | largest self-bias loop gain | at most 0.8 | 0.348 | 0.360 | 0.342 |
 | function_tt, function | wrong reset states in the cycle bench | 0 | 0 | 0 | 0 |
