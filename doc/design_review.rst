@@ -91,5 +91,6 @@ cut, and no limit was eased.
      - high
      - BIAS_OK is sunk by a resistor and carries a capacitor, so it falls without any
        bias and rises only microseconds after the supply returns. C_T is cleared at full
-       supply before the timer starts.
-     - cycle bench, sag to 0.5 V (rows function_tt, function)
+       supply before the timer starts. The flag node is also read by an NMOS against a
+       resistor to VDD, because at 1.0 V and ss_cold no PMOS can drive the flag's inverter.
+     - cycle bench at every corner, sags to 1.0 V and 0.5 V (rows function_tt, function)
