@@ -28,18 +28,20 @@ TEST ------> | divider  |------>| comparator |----+--->|  timer   |------>|  buf
 ## Results
 
 Every figure below is from the schematic (transistor netlists with estimated wire loads),
-made by `signoff sim signoff/wadrail.toml BENCH --corner CORNER` on the netlists of this
-commit. Trip rows give the range over 10 mismatch samples; the other rows are nominal. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V,
-85 C, low R and C).
+made by `signoff run signoff/wadrail.toml` in `.ci/run` on a clean clone, of the netlists
+and benches in this commit, except supply current at ss_cold and ff_hot, which that run
+does not measure and `signoff sim signoff/wadrail.toml idd --corner CORNER` made. Trip rows
+give the range over 10 mismatch samples; the other rows are nominal. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and
+C).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.6016 | 1.5973 to 1.6020 | 1.5986 to 1.6027 |
-| hysteresis | rising less falling trip (mV) | 30 to 60 | 41.7 to 45.3 | 41.8 to 45.3 | 41.7 to 45.3 |
+| hysteresis | rising less falling trip (mV) | 30 to 60 | 41.8 to 45.5 | 41.8 to 45.3 | 41.7 to 45.3 |
 | untrimmed | code 16 at 27 C, 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5953 to 1.6106 | 1.5954 to 1.6108 | 1.5953 to 1.6103 |
-| trim_range | highest less lowest code (mV) | at least 90 | 93.02 | 94.54 | 91.47 |
-| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 3.05 |
+| trim_range | highest less lowest code (mV) | at least 90 | 93.02 | 94.52 | 91.49 |
+| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 2.97 |
 | trip_delay | step to 100 mV below the trip (us) | at most 20 | 8.78 | 11.26 | 7.09 |
 | dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.953 | 0.954 |
 | assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps | at most 0.1 | 8.7e-6 | 7.9e-6 | 9.0e-6 |
