@@ -1,11 +1,13 @@
 """Paths and corner headers for ngspice runs on the SKY130 kit."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+CAP_PARAMETERS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 # name: (process section, temperature in C, supply in V), as in signoff/corners.limits.toml
 CORNERS = {
@@ -40,3 +42,21 @@ def run_ngspice(deck_text, folder):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
     return log
+
+
+def mim_parameters(corner):
+    """Area density and edge growth of cap_mim_m3_1 at the corner's cap section."""
+    section = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}[corner]
+    text = (CAP_PARAMETERS / f"parameters_cap_{section}.spice").read_text()
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"{name}\s*=\s*\{{([-+0-9.e]+)\+corner_factor\*([-+0-9.e]+)\}}", text)
+        if not match:
+            raise ValueError(f"{name} not found in the cap parameters of {corner}")
+        values[name] = float(match.group(1)) + float(match.group(2))
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def mim_cap(side, corner):
+    density, growth = mim_parameters(corner)
+    return density * (side + growth) ** 2

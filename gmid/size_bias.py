@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gmid.kit import CORNERS  # noqa: E402
+from gmid.kit import CORNERS, mim_cap  # noqa: E402
 from gmid.lookup import Table  # noqa: E402
 from gmid.size_divider import effective_width, resistance  # noqa: E402
 
@@ -44,7 +44,6 @@ LOW_FLAG_UNITS = 5
 LOW_FLAG_MIM = 6.0
 LOW_FLAG_TAU = 5e-6  # OKN rise once OKA has fallen
 MIM_SIDE = 10.0
-MIM_DENSITY = {"tt": 2.0e-15, "ss_cold": 2.23e-15, "ff_hot": 1.77e-15}  # F/um2, kit cap corners
 POLY_SUBSTRATE = 1.06e-4 * 1e-12  # F/um2 under res_high_po
 POLY_CAP_FACTOR = {"tt": 1.0, "ss_cold": 1.19, "ff_hot": 0.81}
 
@@ -96,7 +95,7 @@ def flag_time_constant(length, units, corner, temp, mim_side=MIM_SIDE):
     total = units * resistance(RES_WIDTH, length, corner, temp)
     poly = POLY_SUBSTRATE * POLY_CAP_FACTOR[corner] * weff * (length + 2.08)
     # the far units hang further down the ladder, so the top sees about a third of the string's cap
-    node = MIM_DENSITY[corner] * mim_side ** 2 + poly * units / 3
+    node = mim_cap(mim_side, corner) + poly * units / 3
     return total * node, node
 
 

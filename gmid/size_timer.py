@@ -15,7 +15,6 @@ from lookup import Table  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "wadrail_timer.spice"
 WORK = ROOT / "build" / "gmid" / "runs" / "timer"
-CAP_PARAMETERS = kit.PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
 
 # BUDGET
 I_IBN = 20e-9  # sourced by the bias block, at tt
@@ -52,24 +51,6 @@ C_T_WIDTH = 20.8  # drawn square, above the 100 us size for dip margin at ff_hot
 
 # Pelgrom coefficients of the kit's mismatch model, V·um (sw_mm_vth0 for nfet_01v8 and pfet_01v8)
 AVT = {"nfet": 3.356e-3, "pfet": 5.856e-3}
-
-
-def mim_parameters(corner):
-    """Area density and edge growth of cap_mim_m3_1 at the corner's cap section."""
-    section = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}[corner]
-    text = (CAP_PARAMETERS / f"parameters_cap_{section}.spice").read_text()
-    values = {}
-    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        match = re.search(rf"{name}\s*=\s*\{{([-+0-9.e]+)\+corner_factor\*([-+0-9.e]+)\}}", text)
-        if not match:
-            raise ValueError(f"{name} not found in the cap parameters of {corner}")
-        values[name] = float(match.group(1)) + float(match.group(2))
-    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
-
-
-def mim_cap(side, corner):
-    density, growth = mim_parameters(corner)
-    return density * (side + growth) ** 2
 
 
 def mirror_table():
@@ -121,7 +102,7 @@ def clear_time(corner, supply):
     drive = min(supply, top)
     current = table.point(length, drive, drive)["id"] * width
     # the drain current falls as C_T empties, so take twice the constant-current time
-    return 2 * mim_cap(C_T_WIDTH, corner) * supply / current
+    return 2 * kit.mim_cap(C_T_WIDTH, corner) * supply / current
 
 
 def schmitt_section():
@@ -177,12 +158,12 @@ def schmitt(corner, supply, body):
 def predictions(sigma):
     body = schmitt_section()
     nominal = schmitt(*TT_RELEASE, body)
-    density, growth = mim_parameters("tt")
+    density, growth = kit.mim_parameters("tt")
     needed = (I_CHG * DELAY_GOAL - nominal["charge"](nominal["upper"])) / nominal["upper"]
     side = math.sqrt(needed / density) - growth
     print(f"\nC_T for {DELAY_GOAL * 1e6:.0f} us at tt: VT+ {nominal['upper']:.3f} V, gate charge "
           f"{nominal['charge'](nominal['upper']) * 1e15:.0f} fC, MIM {needed * 1e15:.0f} fF, square side {side:.2f} um "
-          f"(drawn {C_T_WIDTH} um, {mim_cap(C_T_WIDTH, 'tt') * 1e15:.0f} fF)")
+          f"(drawn {C_T_WIDTH} um, {kit.mim_cap(C_T_WIDTH, 'tt') * 1e15:.0f} fF)")
     print("\nPredicted timing (Schmitt thresholds and gate charge from ngspice, MIM from the kit's cap corners)")
     print(f"{'corner':8s} {'VDD':>5s} {'C_T fF':>7s} {'VT+':>6s} {'VT-':>6s} {'I_chg':>6s} {'delay us':>9s} "
           f"{'3 sigma':>8s} {'crowbar nA':>10s}")
@@ -194,7 +175,7 @@ def predictions(sigma):
             thresholds[corner, supply] = schmitt(corner, supply, body)
         for supply in sorted({kit.CORNERS[corner][2], RELEASE_SUPPLY}):
             point = thresholds[corner, supply]
-            cap = mim_cap(C_T_WIDTH, corner)
+            cap = kit.mim_cap(C_T_WIDTH, corner)
             current = I_CHG * BIAS_SCALE[corner] * charge_error(corner, supply, point["upper"])
             delay = (cap * point["upper"] + point["charge"](point["upper"])) / current
             spread = 3 * sigma["XMC"] * delay
@@ -208,7 +189,7 @@ def predictions(sigma):
     print("\nDischarge at constant I_dis, dip margin and clear")
     print(f"{'corner':8s} {'I_dis nA':>8s} {'trip us':>8s} {'step us':>8s} {'dip us':>7s} {'margin':>7s} {'clear ns':>9s}")
     for corner in kit.CORNERS:
-        cap = mim_cap(C_T_WIDTH, corner)
+        cap = kit.mim_cap(C_T_WIDTH, corner)
         current = I_DIS * BIAS_SCALE[corner]
         supply = kit.CORNERS[corner][2]
 
