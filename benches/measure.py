@@ -215,9 +215,8 @@ def idd_figures(folder):
 class Sequence:
     """Expected reset states through the cycle bench, counted as errors."""
 
-    def __init__(self, time, vdd, rst, fall, rise):
-        self.time, self.vdd, self.rst = time, vdd, rst
-        self.ratio = np.where(vdd > 0.05, rst / np.maximum(vdd, 0.05), 0.0)
+    def __init__(self, time, vdd, rst, ratio, fall, rise):
+        self.time, self.vdd, self.rst, self.ratio = time, vdd, rst, ratio
         self.fall, self.rise = fall, rise
         self.errors = []
 
@@ -291,8 +290,8 @@ def cycle_figures(folder):
     timing = read_timing(folder / "timing.txt")
     fall = falling_trip(folder)
     rise = rising_trip(folder)
-    _, time, vdd, rst, _ = transient(folder)
-    run = Sequence(time, vdd, rst, fall, rise)
+    _, time, vdd, rst, ratio = transient(folder)
+    run = Sequence(time, vdd, rst, ratio, fall, rise)
 
     # first power-up, then the corner supply
     release = run.power_up(0.0, "power-up")
