@@ -15,28 +15,12 @@ set wr_singlescale
 set wr_vecnames
 save v(cmp) v(vdd) v(rst_n)
 
+.endc
+
 * STATIC FALLING TRIP
-* TEST high holds the hysteresis switch open, so every operating point has one state. The
-* sign-off's ngspice solves each DC point afresh, which would lose the state of a DC sweep.
-alterparam test = 1
-reset
-set low = 0
-set high = 300000
-repeat 16
-  let middle = floor(($low + $high)/2)
-  set middle = "$&middle"
-  alter VSWEEP dc = 1.45+$middle*1e-6
-  op
-  if v(cmp) > 0.5*v(vdd)
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy all
-end
-let fall_v = 1.45 + ($low + $high)*0.5e-6
-echo "fall_v $&fall_v" > static.txt
-alterparam test = 0
+.include $ROOT/benches/fall_trip.spice
+
+.control
 let level = fall_v - 0.1
 alterparam vlow = $&level
 reset

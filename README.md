@@ -86,7 +86,7 @@ unchanged.
 | Folder | Content |
 |---|---|
 | spice/ | one subcircuit a block and the top level wadrail.spice |
-| benches/ | ngspice testbenches, their shared harness and measure.py |
+| benches/ | ngspice testbenches, their shared harness, the shared static trip searches and measure.py |
 | gmid/ | table sweep, lookup and one sizing script a block |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and the plot script |
