@@ -1,8 +1,10 @@
 * Static falling trip, for decks that include it between their own control sections: the
 * trimmed monitor's falling trip by bisection of operating points over VSWEEP, from 1.45 V in
 * steps of 1 uV, written to static.txt as fall_v and left in the vector fall_v.
-* TEST high holds the hysteresis switch open, so every operating point has one state. The
-* sign-off's ngspice solves each DC point afresh, which would lose the state of a DC sweep.
+* TEST high holds the hysteresis switch open. The sign-off's ngspice solves each DC point
+* afresh, which would lose the state of a DC sweep. Operating points near the trip are not
+* unique even so: the search starts from a reset, because one continued from another
+* analysis's solution landed on a CMP-low point 3.6 mV above the trip of a slow falling ramp.
 .control
 alterparam test = 1
 reset

@@ -18,7 +18,10 @@ save v(cmp) v(vdd) v(rst_n)
 * STATIC FALLING TRIP
 .include $ROOT/benches/fall_trip.spice
 
-* STATIC RISING TRIP
+* STATIC RISING TRIP, ON A RAMP OF 53 MV/MS
+.control
+let rise_time = 1.7m
+.endc
 .include $ROOT/benches/rise_trip.spice
 
 .control

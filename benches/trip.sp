@@ -1,9 +1,9 @@
-Wadrail trip: trim search at 27 C and 1.600 V, then supply sweeps at the corner temperature
+Wadrail trip: trim search at 27 C and 1.600 V, then the trimmed trips at the corner temperature
 .include $ROOT/spice/wadrail.spice
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 test=1
 
-VSUP SUPB 0 dc 1.6 PWL(0 {1.6*main} 1 {1.6*main})
+VSUP SUPB 0 dc {1.6*main}
 .include $ROOT/benches/harness.spice
 
 .control
@@ -59,43 +59,19 @@ let code = 16*$k4 + 8*$k3 + 4*$k2 + 2*$k1 + $k0
 print code
 
 * TRIMMED FALLING TRIP AT THE CORNER TEMPERATURE
-* TEST high holds the hysteresis switch open, so every operating point has one state. The
-* sign-off's ngspice solves each DC point afresh, which would lose the state of a DC sweep.
-set low = 0
-set high = 300000
-repeat 16
-  let middle = floor(($low + $high)/2)
-  set middle = "$&middle"
-  alter VSUP dc = 1.45+$middle*1e-6
-  op
-  if v(cmp) > 0.5*v(vdd)
-    set high = $middle
-  else
-    set low = $middle
-  end
-  destroy all
-end
-let fall_v = 1.45 + ($low + $high)*0.5e-6
-echo "fall_v $&fall_v" > static.txt
-
-* TRIMMED RISING TRIP
-* A ramp of 20 mV/ms from just below the falling trip holds the reset state until the rise.
-alterparam test = 0
+* The shared searches set the supply with VSWEEP alone.
 alterparam main = 0
-let from = fall_v - 5m
-let to = fall_v + 85m
-alterparam sweep_from = $&from
-alterparam sweep_to = $&to
-alterparam sweep_time = 4.5m
-reset
-tran 1u 4.55m 0 1u
-wrdata rise.txt v(cmp) v(vdd)
-destroy all
+.endc
+.include $ROOT/benches/fall_trip.spice
 
+* TRIMMED RISING TRIP, ON A RAMP OF 20 MV/MS
+.control
+let rise_time = 4.5m
+.endc
+.include $ROOT/benches/rise_trip.spice
+
+.control
 * UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
-alterparam main = 1
-alterparam sweep_from = 0
-alterparam sweep_to = 0
 alterparam b4 = 1
 alterparam b3 = 0
 alterparam b2 = 0

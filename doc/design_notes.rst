@@ -120,10 +120,22 @@ Benches
   took over 30 minutes, and the state of every hysteretic part is lost between points, so the
   rising trip of such a sweep is wrong (1.615 V against 1.647 V at tt, scratch decks of the
   whole monitor). The benches therefore find the falling trip by bisection of operating
-  points with TEST high, which opens the hysteresis switch so that each point has one state,
-  and the rising trip by a slow transient ramp from 5 mV below the falling trip. The ramp runs
-  at about 53 mV/ms in the whole-circuit benches and 20 mV/ms in the trip bench, which reads
-  the rising trip about 0.9 mV and 0.35 mV high.
+  points with TEST high, which opens the hysteresis switch, and the rising trip by a slow
+  transient ramp from 5 mV below the falling trip. The ramp runs at about 53 mV/ms in the
+  whole-circuit benches and 20 mV/ms in the trip bench, which reads the rising trip about
+  0.9 mV and 0.35 mV high.
+- **A bisection that continued from the trim search.** The trip bench first ran its own copy
+  of the falling-trip bisection straight after the trim search, from the operating point
+  solved at 27 C. Even with the hysteresis switch open, operating points near the trip are
+  not unique. At ss_cold, mismatch sample 1, that search read 1.60141 V; with a reset
+  before the bisection it reads 1.59838 V, and ramps of 10 mV/ms with TEST high cross at
+  1.59784 V falling and 1.59875 V rising (scratch decks built from that sample's run, under
+  the sign-off's ngspice settings). The copy read the trip up to 3.6 mV high and the
+  hysteresis as low as 41.8 mV; six of the ten samples at ss_cold changed. The trip bench now
+  uses the shared search, which starts from a reset, as the other benches do. At that sample
+  the search still lands 0.54 mV above the falling ramp's crossing, inside the band between
+  the two ramps; other samples were not compared. A falling ramp in the shared search would
+  remove that error and is not built.
 - **Indexing a one-point vector.** ``v(cmp)[0]`` after ``dc temp 27 27 1`` is an error in that
   mode, because a one-point vector is a scalar. The trip bench compares ``v(cmp)`` directly.
 - **A crossing counted as a bounce.** The cycle measurement first checked that reset stayed
