@@ -37,8 +37,8 @@ C).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.6016 | 1.5973 to 1.6020 | 1.5986 to 1.6027 |
-| hysteresis | rising less falling trip (mV) | 30 to 60 | 41.8 to 45.5 | 41.8 to 45.3 | 41.7 to 45.3 |
+| trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.5999 | 1.5968 to 1.5990 | 1.5979 to 1.6000 |
+| hysteresis | rising less falling trip (mV) | 30 to 60 | 44.8 to 45.5 | 44.9 to 45.5 | 44.7 to 45.3 |
 | untrimmed | code 16 at 27 C, 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5953 to 1.6106 | 1.5954 to 1.6108 | 1.5953 to 1.6103 |
 | trim_range | highest less lowest code (mV) | at least 90 | 93.02 | 94.52 | 91.49 |
 | trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 2.97 |
