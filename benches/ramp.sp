@@ -1,10 +1,10 @@
-Wadrail ramp: power-up from 0 V to 1.8 V in tramp, middle trim code
+Wadrail ramp: power-up from 0 V to the supply in tramp, middle trim code
 .include $ROOT/spice/wadrail.spice
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 test=0
 .csparam tstop={tramp+400u}
 
-VSUP SUPB 0 dc 0 PWL(0 0 {tramp} {1.8*main})
+VSUP SUPB 0 dc 0 PWL(0 0 {tramp} {vdd*main})
 .include $ROOT/benches/harness.spice
 
 .control
