@@ -7,17 +7,19 @@ sys.path.insert(0, str(ROOT))
 
 from gmid import size_divider as sizing  # noqa: E402
 
-OUTPUT = ROOT / "spice" / "wadrail_divider.spice"
+DIVIDER = ROOT / "spice" / "wadrail_divider.spice"
+DECODER = ROOT / "spice" / "wadrail_trimdec.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES = "sky130_fd_pr__res_high_po"
 
 
-def mos(name, drain, gate, source, body, model, width, length, comment):
+def mos(name, drain, gate, source, body, model, width, length, comment=None):
     area = round(width * 0.29, 4)
     perimeter = round(2 * (width + 0.29), 4)
-    return (f"{name} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1 "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} $ {comment}")
+    line = (f"{name} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1 "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    return f"{line} $ {comment}" if comment else line
 
 
 def resistor(name, top, bottom, width, length):
@@ -31,8 +33,7 @@ def chain(prefix, start, end, count, node, width, length):
 
 
 def logic(name, drain, gate, source, body, model):
-    return mos(name, drain, gate, source, body, model, sizing.LOGIC_WIDTH, sizing.LOGIC_LENGTH,
-               "logic, minimum width, L=0.5 against leakage")
+    return mos(name, drain, gate, source, body, model, sizing.LOGIC_WIDTH, sizing.LOGIC_LENGTH)
 
 
 def inverter(name, output, input_):
@@ -68,22 +69,30 @@ def literal(bit, wanted):
     return f"TRIM{bit}_N" if wanted else f"TRIM{bit}"
 
 
-def netlist():
+def select_pins():
+    return " ".join(f"SEL_N{code}" for code in reversed(range(sizing.CODES)))
+
+
+def divider():
     layout = sizing.design()
     switch = sizing.switch_width(layout)
     unit = layout["unit_length"]
     taps = [f"T{code:02d}" for code in range(sizing.CODES)]
     lines = [
-        "* Wadrail trim divider: res_high_po string, 1-of-32 PMOS tap selector, R_h switch",
+        "* Wadrail trim divider: res_high_po string, R_h with its switch, 32 PMOS tap switches",
         "* Typed out by spice/write_divider.py from gmid/size_divider.py",
         "",
-        ".subckt wadrail_divider VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST GOOD TAP",
+        f".subckt wadrail_divider {select_pins()} HS TAP VDD VSS",
         "",
         "* STRING ABOVE THE TAPS",
+        f"* Equal units of W={sizing.UNIT_WIDTH}, one length for the whole string, so that the ratio is set by counts",
     ]
     lines += chain("XRU", "VDD", taps[0], layout["top_units"], "U", sizing.UNIT_WIDTH, unit)
 
-    lines += ["", "* TAP SEGMENTS", "* Graded lengths keep every trip step at 3.00 mV, because the trip goes as 1/k."]
+    lines += ["", "* TAP SEGMENTS",
+              "* Graded lengths keep every trip step at 3.00 mV, because the trip goes as 1/k.",
+              f"* W={sizing.TAP_WIDTH} is clear of the kit's narrow-width term and about doubles the lengths,"
+              " so the 5 nm grid costs less step error."]
     for code, length in enumerate(layout["segment_lengths"]):
         lines.append(resistor(f"XRS{code:02d}", taps[code], taps[code + 1], sizing.TAP_WIDTH, length))
 
@@ -95,10 +104,41 @@ def netlist():
                    layout["hysteresis_length"])
 
     lines += ["", "* R_H SWITCH",
-              "* The switch shorts R_h while GOOD is low, and TEST high holds it open for the trim search."]
-    lines.append(mos("XMH", "HYS", "SHORT", "VSS", "VSS", NFET, switch, sizing.SWITCH_LENGTH,
-                     f"switch, R_on at most {sizing.SWITCH_SHARE * 100:g} % of R_h at VGS 1.45 V at every corner"))
-    lines += nor("XGH", "SHORT", ["GOOD", "TEST"])
+              "* HS shorts R_h while GOOD is low and TEST is low."]
+    lines.append(mos("XMH", "HYS", "HS", "VSS", "VSS", NFET, switch, sizing.SWITCH_LENGTH,
+                     f"R_on at most {sizing.SWITCH_SHARE * 100:g} % of R_h at VGS 1.45 V at every corner"))
+
+    lines += ["", "* TAP SELECTOR",
+              f"* {sizing.SELECTOR_FINGERS} fingers of W={sizing.FINGER_WIDTH} L={sizing.SELECTOR_LENGTH} a tap,"
+              " near the least settling time at ss_cold and 1.45 V.",
+              "* The shared well sits on the lowest tap, because body effect from VDD would leave the PMOS far"
+              " below threshold at 1.45 V.",
+              "* The fingers are separate devices so that each is modelled at its own narrow width."]
+    for code in range(sizing.CODES):
+        for finger in range(sizing.SELECTOR_FINGERS):
+            name = f"XPS{code:02d}{chr(ord('A') + finger)}"
+            lines.append(mos(name, "TAP", f"SEL_N{code}", taps[code], taps[-1], PFET,
+                             sizing.FINGER_WIDTH, sizing.SELECTOR_LENGTH))
+
+    lines += ["", ".ends wadrail_divider", ""]
+    return "\n".join(lines)
+
+
+def decoder():
+    trims = " ".join(f"TRIM{bit}" for bit in reversed(range(5)))
+    lines = [
+        "* Wadrail trim decoder: trim complements, 5-to-32 decode to SEL_N, R_h switch drive",
+        "* Typed out by spice/write_divider.py",
+        "",
+        f".subckt wadrail_trimdec {trims} TEST GOOD {select_pins()} HS VDD VSS",
+        "",
+        f"* Every gate is W={sizing.LOGIC_WIDTH} at L={sizing.LOGIC_LENGTH}: minimum width, and a long channel"
+        " against leakage.",
+        "",
+        "* R_H SWITCH DRIVE",
+        "* TEST high holds HS low, which keeps R_h in the string for the trim search.",
+    ]
+    lines += nor("XGH", "HS", ["GOOD", "TEST"])
 
     lines += ["", "* TRIM COMPLEMENTS"]
     for bit in range(5):
@@ -114,24 +154,13 @@ def netlist():
 
     lines += ["", "* TAP DECODE"]
     for code in range(sizing.CODES):
-        lines += nand(f"XGS{code:02d}", f"SEL{code:02d}_N", [f"A{code & 3}", f"B{code >> 2}"])
+        lines += nand(f"XGS{code:02d}", f"SEL_N{code}", [f"A{code & 3}", f"B{code >> 2}"])
 
-    lines += ["", "* TAP SELECTOR",
-              "* The shared well sits on the lowest tap, because body effect from VDD would leave the PMOS far"
-              " below threshold at 1.45 V.",
-              "* The fingers are separate devices so that each is modelled at its own narrow width."]
-    for code in range(sizing.CODES):
-        for finger in range(sizing.SELECTOR_FINGERS):
-            name = f"XPS{code:02d}{chr(ord('A') + finger)}"
-            comment = (f"switch, {sizing.SELECTOR_FINGERS} fingers near the least settling time at ss_cold and 1.45 V"
-                       if finger == 0 else f"switch, finger of XPS{code:02d}A")
-            lines.append(mos(name, "TAP", f"SEL{code:02d}_N", taps[code], taps[-1], PFET,
-                             sizing.FINGER_WIDTH, sizing.SELECTOR_LENGTH, comment))
-
-    lines += ["", ".ends wadrail_divider", ""]
+    lines += ["", ".ends wadrail_trimdec", ""]
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    OUTPUT.write_text(netlist())
-    print(f"wrote {OUTPUT}")
+    for path, text in ((DIVIDER, divider()), (DECODER, decoder())):
+        path.write_text(text)
+        print(f"wrote {path}")
