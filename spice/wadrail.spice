@@ -14,8 +14,8 @@ XBUF  DLY BIAS_OK RST_N VDD VSS wadrail_buffer
 
 * WIRE LOADS
 * Estimates for routes in an assumed placement of about 150 um by 120 um, at 0.1 fF/um on
-* metal 1 and 2. No floorplan has been drawn yet.
-CW_TAP     TAP     VSS 6f
+* metal 1 and 2. TAP and VREF take their capacitance from the extracted comparator and divider
+* instead. The short route between those two cells is neither drawn nor estimated.
 CW_GOOD    GOOD    VSS 12f
 CW_BIAS_OK BIAS_OK VSS 15f
 CW_IBN_CMP IBN_CMP VSS 8f
@@ -23,6 +23,5 @@ CW_IBN_TMR IBN_TMR VSS 10f
 CW_IBP_TMR IBP_TMR VSS 10f
 CW_LOOP    LOOP    VSS 3f
 CW_DLY     DLY     VSS 6f
-CW_VREF    VREF    VSS 8f
 
 .ends wadrail
