@@ -13,11 +13,11 @@ LBRK LOOP_OUT LOOP_IN 1e9
 CDRV DRV LOOP_IN 1
 VDRV DRV 0 DC 0 AC 1
 
-* NEXT-STAGE DIODES AND FLAG LOAD
+* NEXT-STAGE DIODES, C_T NODE AND FLAG LOAD
 VIREF IBN_CMP NCMP 0
 XLCMP NCMP NCMP 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLTMN IBN_TMR IBN_TMR 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLTMP IBP_TMR IBP_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VLTMP IBP_TMR 0 0.5 $ the charge copy drives C_T, held here near the middle of its swing
 CFLAG BIAS_OK 0 15f
 
 .control

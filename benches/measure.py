@@ -124,13 +124,19 @@ def falling_trip(folder, name="fall_v"):
 
 
 def rising_trip(folder):
-    """Supply at which CMP rises during the deck's slow ramp from below the falling trip."""
+    """Supply at which CMP last rises on the deck's slow climb.
+
+    The ramp bench climbs from 0 V, and CMP can pulse while the bias starts, so an earlier rise is
+    not the trip.
+    """
     table = read_table(Path(folder) / "rise.txt")
     time = column(table, "time")
     vdd = column(table, "v(vdd)")
-    instant = first_crossing(time, column(table, "v(cmp)") / vdd, HALF, "rise",
-                             what="rising trip on the ramp")
-    return value_at(time, vdd, instant)
+    ratio = np.divide(column(table, "v(cmp)"), vdd, out=np.zeros_like(vdd), where=vdd > 0.1)
+    rises = crossings(time, ratio, HALF, "rise")
+    if not len(rises):
+        raise MeasureError(f"no rising trip on the ramp: no rise through {HALF:g}")
+    return value_at(time, vdd, rises[-1])
 
 
 def trip_figures(folder):
@@ -167,7 +173,9 @@ def ramp_figures(folder):
     _, time, vdd, rst, ratio = transient(folder)
     start = first_crossing(time, vdd, ASSERT_FROM_VDD, "rise", what="supply at 1.0 V")
     trip = first_crossing(time, vdd, rise, "rise", after=start, what="supply at the rising trip")
-    release = first_crossing(time, rst - HALF * vdd, 0.0, "rise", after=start, what="release")
+    # the deck stops 210 us after the rising trip, so a later release shows as none
+    release = first_crossing(time, rst - HALF * vdd, 0.0, "rise", after=start,
+                             what=f"release within {(time[-1] - trip) * 1e6:.0f} us of the rising trip")
     # an early release cuts the asserted window short, and shows as release_us below 0
     assert_max = float(np.max(window(time, ratio, start, min(trip, release))))
     return {"assert_max": assert_max, "release_us": (release - trip) * 1e6,

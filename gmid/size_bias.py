@@ -17,7 +17,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 I_REF = 20e-9  # each reference branch at tt
 UNIT = 10e-9  # PMOS mirror unit
 OUTPUT_UNITS = {"IBN_CMP": 4, "IBN_TMR": 2}
-SINK_SHARE = 0.5  # IBP_TMR against the XM1 branch
+CHARGE_STRINGS, CHARGE_SERIES = 3, 3  # IBP_TMR, the timer's charge copy: one unit's W/L, nine times its area
 COPY_UNITS = 5
 BLOCK_BUDGET = 420e-9  # about 150 nA, and the OKN pull-up
 CORNER_RANGE = (0.7, 1.4)  # output current against tt
@@ -147,7 +147,8 @@ def main():
         ("XM3, XM4", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "two units each"),
         ("XO1A-D", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "IBN_CMP, four units"),
         ("XO2A-B", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "IBN_TMR, two units"),
-        ("XO3", "nfet", PAIR_WIDTH * SINK_SHARE, PAIR_LENGTH, None, "IBP_TMR sink"),
+        ("XC1A-3C", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"],
+         f"IBP_TMR charge copy, {CHARGE_STRINGS} strings of {CHARGE_SERIES} units"),
         ("XF1A-E", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "flag copy, five units"),
         ("XN5", "nfet", 2.0, 0.5, None, "switch on OKA, pulls OKN against 8 MOhm"),
     ]
@@ -181,7 +182,8 @@ def main():
         low_tau, _ = flag_time_constant(LOW_FLAG_DRAWN, LOW_FLAG_UNITS, corner, temp, LOW_FLAG_MIM)
         block = (2 * current + sum(OUTPUT_UNITS.values()) * unit + COPY_UNITS * unit
                  + supply / low_resistor)
-        outputs = [OUTPUT_UNITS["IBN_CMP"] * unit, OUTPUT_UNITS["IBN_TMR"] * unit, SINK_SHARE * current]
+        outputs = [OUTPUT_UNITS["IBN_CMP"] * unit, OUTPUT_UNITS["IBN_TMR"] * unit,
+                   CHARGE_STRINGS / CHARGE_SERIES * unit]
         print(f"{corner:8s} {current * 1e9:8.1f} {ratio:6.2f} {outputs[0] * 1e9:8.1f} {outputs[1] * 1e9:8.1f} "
               f"{outputs[2] * 1e9:8.1f} {level:6.2f} {tau * 1e6:7.1f} {low_tau * 1e6:7.1f} {least:8.2f} "
               f"{block * 1e9:9.0f}")

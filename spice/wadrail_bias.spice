@@ -30,7 +30,17 @@ XO1C  IBN_CMP LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0
 XO1D  IBN_CMP LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ comparator unit
 XO2A  IBN_TMR LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, 20 nA to the timer in two units
 XO2B  IBN_TMR LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer unit
-XO3   IBP_TMR VGN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, half of XM1 for the 10 nA sink
+* The charge copy drives C_T in the timer, through IBP_TMR. Three strings of three units give
+* the unit's W/L, so 10 nA, with nine times its area for matching.
+XC1A  IBP_TMR LOOP_OUT NC12 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, charge copy, string 1
+XC1B  NC12 LOOP_OUT NC13 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1C  NC13 LOOP_OUT VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2A  IBP_TMR LOOP_OUT NC22 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string 2
+XC2B  NC22 LOOP_OUT NC23 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2C  NC23 LOOP_OUT VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC3A  IBP_TMR LOOP_OUT NC32 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string 3
+XC3B  NC32 LOOP_OUT NC33 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC3C  NC33 LOOP_OUT VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLAG COPY
 XF1A  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, 50 nA copy in five units

@@ -1,46 +1,53 @@
-* Wadrail timer: current-starved C_T charge and discharge, clear NMOS, CMOS Schmitt trigger
+* Wadrail timer: C_T charged from the bias block, current-starved discharge, clear NMOS, CMOS Schmitt trigger
 
 .subckt wadrail_timer GOOD BIAS_OK IBN_TMR IBP_TMR DLY VDD VSS
 
-* BIAS DIODES
-XMNB  IBN_TMR IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, diode for the 20 nA from the bias block
-XMPB  IBP_TMR IBP_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, diode for the 10 nA to the bias block
-
-* CHARGE SOURCE
-XMC   NCHG IBP_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, unit copy of XMPB gives I_chg of 10 nA
-XSC   CT   GOODB   NCHG VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, L of 0.5 um for low leakage at ff_hot
+* TIMING CAPACITOR
+* IBP_TMR is the C_T node. The bias block's charge copy drives it directly, so only that copy and
+* the reference's own diode stand between the reference current and C_T. The charge current flows
+* at all times: the clear NMOS takes it while reset is held, and I_dis overrides it on a brown-out.
+XCT   IBP_TMR VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.90 pF at tt, 1.01 pF at ss_cold, 0.79 pF at ff_hot
+* The MOS capacitor adds about 0.3 pC at the upper threshold at every corner, because Vtn is high
+* where the MIM density and the threshold are high, so it dilutes their corner spread.
+XCM   VSS  IBP_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inversion capacitor, 80 um2
+XCLR  IBP_TMR CLR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unstarved, empties C_T in about 20 ns at 1.8 V
 
 * DISCHARGE SINK
-* Ten unit copies of XMNB give I_dis of 200 nA. NDIS idles at 0 V, so closing XSD kicks IBN_TMR up
-* through the gate-drain capacitance of the units and I_dis runs high for the first microsecond.
-XMD1  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD2  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD3  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD4  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD5  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD6  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD7  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD8  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD9  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XMD10 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, unit copy of XMNB
-XSD   CT   GOODB   NDIS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-
-* TIMING CAPACITOR AND CLEAR
-XCT   CT   VSS sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8 $ C_T, 0.88 pF at tt, about 100 us with 10 nA and the upper threshold
-XCLR  CT   CLR     VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unstarved, empties C_T in about 15 ns at 1.8 V
+* Fifteen unit copies of XMNB give I_dis of 300 nA, 30 times I_chg, because the MOS capacitor
+* adds about a third to the charge that a brown-out must remove. NDIS idles at 0 V, so closing XSD
+* kicks IBN_TMR up through the gate-drain capacitance of the units and I_dis runs high for the
+* first microsecond.
+XMNB  IBN_TMR IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 22, diode for the 20 nA from the bias block
+XMD1  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy of XMNB
+XMD2  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD7  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD8  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD9  NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD10 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD11 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD12 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD13 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD14 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD15 NDIS IBN_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSD   IBP_TMR GOODB NDIS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch, L of 0.5 um for low leakage at ff_hot
 
 * SCHMITT TRIGGER
-* The input and feedback NMOS are stacks of 16 um units, because their crowbar current flows for
-* most of the release delay. Their gate charge, about 100 fC at the upper threshold, is part of C_T.
-XPA   SP   CT   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 6 at the lower threshold, whose ratio with XPF sets it near 0.35 VDD
-XPB   SO   CT   SP   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17 at the lower threshold, same size as XPA
-XNB   SO   CT   SN   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 10 at the upper threshold, one unit of the XNA stack
-XNA1  SN   CT   SN1  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 3 at the upper threshold, L of 32 um in two units holds the crowbar near 0.3 uA
-XNA2  SN1  CT   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second unit of XNA1
-XNF1  VDD  SO   SNF1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 6 at the upper threshold, L of 48 um in three units sets it near 0.6 VDD
-XNF2  SNF1 SO   SNF2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second unit of XNF1
-XNF3  SNF2 SO   SN   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ third unit of XNF1
-XPF   VSS  SO   SP   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 4 at the lower threshold, feedback
+* The upper threshold is near 0.46 VDD: a short input NMOS against a feedback NMOS of 80 um in five
+* units. The lower threshold is near 0.35 VDD, from the ratio of XPA and XPF.
+XPA   SP   IBP_TMR VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the lower threshold with XPF
+XPB   SO   IBP_TMR SP  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same size as XPA
+XNB   SO   IBP_TMR SN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, limits the crowbar once the output has switched
+XNA   SN   IBP_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, pulls SN down as soon as C_T passes Vtn
+XNF1  VDD  SO   SNF1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback, weak, sets the upper threshold
+XNF2  SNF1 SO   SNF2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF3  SNF2 SO   SNF3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF4  SNF3 SO   SNF4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNF5  SNF4 SO   SN   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPF   VSS  SO   SP   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback
 
 * OUTPUT AND SWITCH DRIVE
 XIDP  DLY  SO   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, L of 0.5 um for low leakage at ff_hot
@@ -51,10 +58,10 @@ XIGN  GOODB GOOD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.
 * CLEAR GATE
 * CLR = NOT(BIAS_OK AND (GOOD OR DLY)), one OAI21 stage.
 XOBP  CLR  BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic
-XOGP  CLRP  GOOD    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic
+XOGP  CLRP GOOD    VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic
 XODP  CLR  DLY     CLRP VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic
 XOBN  CLR  BIAS_OK CLRN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
-XOGN  CLRN  GOOD    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
-XODN  CLRN  DLY     VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
+XOGN  CLRN GOOD    VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
+XODN  CLRN DLY     VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
 
 .ends wadrail_timer

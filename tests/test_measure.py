@@ -120,6 +120,15 @@ def test_rising_trip_needs_a_rise(tmp_path):
         measure.trip_figures(tmp_path)
 
 
+def test_rising_trip_skips_a_pulse_while_the_bias_starts(tmp_path):
+    # power-up to 1.55 V in 20 us, then a climb at 53 mV/ms; CMP pulses near 1.2 V on the way up
+    time = np.linspace(0, 2.0e-3, 20001)
+    vdd = np.minimum(time / 20e-6, 1.0) * 1.55 + 53.0 * np.maximum(time - 20e-6, 0.0)
+    cmp = np.where((vdd > 1.646) | ((vdd > 1.2) & (vdd < 1.25)), vdd, 0.0)
+    write_table(tmp_path / "rise.txt", {"time": time, "v(cmp)": cmp, "v(vdd)": vdd})
+    assert measure.rising_trip(tmp_path) == pytest.approx(1.646, abs=1e-3)
+
+
 def test_trim_range_and_widest_step(tmp_path):
     shutil.copy(CASES / "trips_one_wide_step.txt", tmp_path / "trips.txt")
     figures = measure.trim_figures(tmp_path)
