@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the first cut is kept here with its cause and
+Each design failure met while building the monitor is kept here with its cause and
 its fix. Figures name the run that gave them.
 
 Comparator
@@ -18,6 +18,19 @@ Comparator
   38 mV across XM11. We changed to a wide-swing mirror with a long VCN diode (L = 24 um in
   three pieces) at 10 nA a branch. The headroom table of the sizing script now shows at
   least 80 mV on every device at 1.45 V and every corner.
+
+- **Slow offset bench.** A DC sweep of 2001 points in 10 uV steps took about 3 minutes a run,
+  because ngspice fell back to gmin stepping at every point. The bench now sweeps +-25 mV in
+  0.5 mV steps and then +-0.6 mV in 5 uV steps around the crossing, about 2 s a run.
+- **Wiring on the decision node.** The first extraction (``signoff extract`` of the comparator)
+  put 21.6 fF on OUT. Its vertical was in
+  the middle of the wiring channel, its tracks ran beside N7 in both cascode rows, and metal 1
+  ran the full height of every source and drain strip. OUT now has the vertical nearest the
+  rows and a free track on both sides, and each strip carries one mcon at its foot with li
+  above it. OUT fell to 14.4 fF in the same extraction, which matters in test mode, where about 1.3 nA moves it near
+  balance.
+- **One well over every PMOS row.** It gave 461 fF from VDD to VSS in the extraction. A well a row, at least
+  2 um apart, with its own taps, cut the cell's wiring capacitance from 812 fF to 532 fF.
 
 Bias
 ----
@@ -84,6 +97,28 @@ Timer and buffer
 - **C_T size.** A capacitor sized for exactly 100 us (20.1 um side) balanced the corners
   better but cut the ff_hot dip margin to about 2.3, so 20.8 um is used.
 
+- **Release delay over mismatch and supply (R11, R12).** The first cut charged C_T through
+  the NMOS side of the reference and two more mirror stages in the timer. The PMOS mirror
+  error reached C_T amplified about 1.5 times, and 10 samples at ss_cold gave a sigma near
+  10%. The charge copy in the bias block (three strings of three W = 1 um, L = 8 um units)
+  now drives C_T directly, so only the reference's diode and that copy lie between the
+  reference current and C_T. gmid/size_timer.py predicts 3.2% of sigma on that path at ss_cold
+  and simulates 3.1% with 30 copies of the mirror.
+- **Corner spread.** The MIM corner, the reference's ratio of 1.78 from ss_cold to ff_hot and
+  a Schmitt threshold that scales with VDD all lengthen the delay at ss_cold and 1.98 V
+  together, for a spread of 2.6 to 2.8. An 80 um2 NMOS capacitor beside the MIM holds charge
+  only above Vtn, which is high at ss_cold, and the upper threshold moved down to about
+  0.46 VDD. gmid/size_timer.py predicts a spread of 2.12 and simulates 2.18.
+- **Trip delay with the MOS capacitor.** The extra charge raised the trip delay at ss_cold to
+  16.2 us with 200 nA of discharge. Fifteen discharge units (300 nA, 30 times I_chg) bring it
+  back to 11 us (``signoff sim`` of the delay bench at ss_cold).
+- **The reference's own mismatch.** With the devices of the beta multiplier counted, the
+  release delay at ss_cold still carries about 4.8% of sigma (10 samples, seeds 1 to 10),
+  because the error of the diode XM3 reaches the copy amplified by 1 + 1/ln K. Splitting XM3
+  and XM4 into four units each would cut it to about 3.3% by the script's estimate. The
+  reference core was left as it is, because the rows hold with room (130 to 153 us at
+  ss_cold and 1.98 V, against 200 us, in the same script's run).
+
 Divider
 -------
 
@@ -109,6 +144,13 @@ Divider
   because the tap crosses 0.9 V 0.35 us after a step to 1.50 V. A lower string resistance
   would cost supply current, so the goal stays missed and the delay bench at ss_cold
   carries the risk.
+
+- **Contact spacing on the R_h switch.** The first DRC run found the switch's contact rows
+  at 0.34 um pitch, which left the mcons stacked on them 0.17 um apart against 0.19 um. The
+  contacts are now at 0.36 um pitch.
+- **mcon off li on the dummy ties.** The li ties of the dummy units stopped at the centre line
+  of the VSS lane, so half of the lane's mcon lay off li. The ties now run 0.085 um past the
+  centre line.
 
 Benches
 -------
@@ -149,3 +191,19 @@ Benches
   consistent state of the loop through the Schmitt trigger and the clear gate. A real
   capacitor discharges at 200 nA and takes about 3 us. Every transient bench now limits the
   step to 0.1 us, and the delay at ff_hot then reads 7.1 us, with GOOD falling after 4.0 us.
+- **Ramp bench cost.** A ramp run at ss_cold, 1.98 V and 1 ms took 145 s by ngspice's own
+  count, most of it in 16 operating points of
+  the falling-trip search and a transient of tramp + 400 us at 0.1 us steps. The bench now
+  finds its own rising trip on the slow climb, stops 210 us after it, and holds steps near
+  1 us only from 80 mV below the rising trip, through a small sine source whose truncation
+  error the solver must follow. The same run now takes 22 s. With 10 us steps everywhere the
+  comparator and the Schmitt trigger switched early and reset was released 10 to 13 us early.
+  A train of breakpoints from a PULSE source with a pulse count cost about 15 time points a
+  pulse, and a stopped transient cannot be resumed with another step in batch mode.
+- **A pulse of CMP while the bias starts.** The new ramp bench climbs from 0 V, and CMP can
+  pulse while the bias starts. The rising trip is therefore the last rise of CMP on the climb,
+  and a unit test covers an early pulse.
+- **Trim bench cost.** The trim bench bisected every code over 200 mV in 15 operating points,
+  about 14 minutes a run at tt (``signoff sim`` of the trim bench). Each code after the first is now searched in a 1 mV window from
+  2.5 mV above the last trip, in 7 steps, and over the whole range again if the trip lands on
+  an edge of the window.

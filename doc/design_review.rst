@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the
 plan alone. Each fault was kept only with a failing case worked through at its worst
-corner. A second reading of the plan added R9 and R10. Every fix below is in the first
-cut, and no limit was eased.
+corner. A second reading of the plan added R9 and R10. A review of the first cut, with its
+runs, added R11 to R14, whose fixes came after it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ cut, and no limit was eased.
        ss_cold, reset is released 220 us after the trip while the figure reads 170 us.
      - high
      - The release is timed from the instant VDD crosses the static rising trip, found
-       by a DC sweep in the same run at the same corner and code. The cycle bench uses
-       the same instant.
+       in the same run at the same corner and code on a slow ramp of the supply (53 mV/ms
+       in the ramp bench, benches/rise_trip.spice). The cycle bench uses the same instant.
      - ramp and cycle benches (rows release_delay, function); unit test of the ramp
        measurement with a late comparator
    * - R10
@@ -94,3 +94,41 @@ cut, and no limit was eased.
        supply before the timer starts. The flag node is also read by an NMOS against a
        resistor to VDD, because at 1.0 V and ss_cold no PMOS can drive the flag's inverter.
      - cycle bench at every corner, sags to 1.0 V and 0.5 V (rows function_tt, function)
+   * - R11
+     - At ss_cold, on ramps of 10 us and 1 ms with 10 mismatch samples each, the release
+       came 152 to 215 us after the rising trip, with a sigma near 10%, and 5 of 20
+       samples lay above 200 us. Each single W = 1 um, L = 8 um mirror copy in weak
+       inversion between the reference and C_T adds 4 to 5% of current sigma, and the
+       timer's sizing script counted only the charge source.
+     - high
+     - Mirrors from the reference to C_T sized for at most 4% of current sigma in all,
+       counted copy by copy in gmid/size_timer.py from a Monte Carlo of a device pair
+       under the PDK's mismatch models.
+     - ramp bench with 10 mismatch samples at every corner and both supply ends (row
+       release_delay), in the sign-off run of CI
+   * - R12
+     - At ss_cold a 1 ms ramp to 1.98 V gave a release 204 us after the rising trip. The
+       ramp bench ended at 1.8 V at every corner, so the top of the supply range, where
+       the Schmitt threshold is highest, was never tried.
+     - high
+     - The ramp bench ends at {vdd}, and the ramp rows run at 1.7 V and 1.98 V. The delay
+       is centred near 100 us with a corner spread of at most 2.6 to 1.
+     - ramp bench at vdd = 1.7 V and 1.98 V (rows assert_early, release_delay,
+       release_vdd), in the sign-off run of CI
+   * - R13
+     - On a fresh machine ``make check`` from the README stopped at a missing pytest,
+       because only the CI script installed requirements.txt.
+     - medium
+     - The Makefile installs the Python requirements on first use, and the CI script
+       calls the README's two commands.
+     - .ci/run on a clean clone with an empty HOME
+   * - R14
+     - The divider netlist held 178 resistors and 335 transistors, 202 of them decode
+       logic, which a short layout script with no router cannot draw and wire beside a
+       common-centroid string.
+     - medium
+     - The trim complements, the decode and the R_h switch drive moved to their own cell,
+       wadrail_trimdec, which stays a schematic. The drawn divider is the string, its
+       dummies, R_h with its switch and one row of 32 tap switches with SEL_N pins.
+     - lvs of the divider's own configuration, signoff/wadrail_divider.toml, in the
+       sign-off run of CI; rows trim_range and trim_step with the extracted divider

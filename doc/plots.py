@@ -59,7 +59,7 @@ def waveform(bench, name, title, pattern="tt*", scale=1e6, unit="us"):
 
 def main():
     trim_curve()
-    waveform("ramp", "ramp_tt.png", "Power-up on a 10 us ramp, tt", pattern="tt_tramp_1e-05")
+    waveform("ramp", "ramp_tt.png", "Power-up on a 10 us ramp to 1.7 V, tt", pattern="tt_tramp_1e-05_vdd_1.7")
     waveform("cycle", "cycle_tt.png", "Brown-out, sags, power-down and power-up, tt",
              scale=1e3, unit="ms")
 

@@ -6,23 +6,25 @@ supply falls below a falling trip of 1.600 V, which a 5-bit code trims to within
 rising trip sits 30 to 60 mV higher, and reset is released 50 to 200 us after the supply has
 passed it. Every analog block is sized from gm/ID tables that our scripts build from ngspice
 sweeps of the PDK's nfet_01v8 and pfet_01v8, and every netlist is written by hand except the
-divider, which a script types out from its sizing script.
+divider and the trim decoder, which a script types out from the divider's sizing script. The
+comparator and the divider are drawn by gdstk scripts, and every row is judged with their
+extracted netlists.
 
 ```
                  VDD (monitored supply, feeds every block)
 
-TRIM4..0 --> +----------+  TAP  +------------+  GOOD   +----------+  DLY  +----------+
-TEST ------> | divider  |------>| comparator |----+--->|  timer   |------>|  buffer  |--> RST_N
-             | 1-of-32  |       | OTA, B = 2 |    |    | C_T and  |       | NAND and |
-             | tap, R_h |       +------------+    |    | Schmitt  |       | driver   |
-             +----------+        ^    ^     |     |    +----------+       +----------+
-                  ^      VREF ---+    |     +-----|---> CMP  ^                 ^
-                  |                   |           |          |                 |
-                  +------- GOOD ------|-----------+          |                 |
-                                      | bias current         | bias currents   | BIAS_OK
-                                 +-----------------------------------------------+
-                                 | bias: beta multiplier, start-up, BIAS_OK flag |
-                                 +-----------------------------------------------+
+TRIM4..0 --> +---------+ SEL_N31..0 +----------+  TAP  +------------+  GOOD   +----------+  DLY  +----------+
+TEST ------> | trim    |----------->| divider  |------>| comparator |----+--->|  timer   |------>|  buffer  |--> RST_N
+             | decoder |    HS      | string,  |       | OTA, B = 2 |    |    | C_T and  |       | NAND and |
+             |         |----------->| R_h      |       | (drawn)    |    |    | Schmitt  |       | driver   |
+             +---------+            | (drawn)  |       +------------+    |    +----------+       +----------+
+                  ^                 +----------+        ^    ^     |     |         ^                 ^
+                  |                            VREF ----+    |     +-----|--> CMP  |                 |
+                  +------------------ GOOD --------------------------------+       |                 |
+                                                             | bias current        | bias currents   | BIAS_OK
+                                                        +---------------------------------------------------+
+                                                        | bias: beta multiplier, start-up, BIAS_OK flag     |
+                                                        +---------------------------------------------------+
 ```
 
 ## Results
@@ -59,26 +61,33 @@ them with every other open item.
 ## Commands
 
 ```
-make tt        # every bench at the typical corner, through signoff sim
+make signoff   # gm/ID tables, sizing, layouts and the sign-off of every configuration in signoff/
 make check     # unit tests of the gm/ID lookup and the measurement code
 ```
 
-`make size` builds the gm/ID tables (about 6 minutes on 4 workers) and runs the sizing
-script of each block. `make signoff` runs the whole sign-off, which is what CI runs through
-`.ci/run` together with `make check`.
+Both install the Python packages of requirements.txt on first use. `make signoff` builds the
+gm/ID tables (about 6 minutes on 4 workers), runs the sizing script of each block, draws
+build/gds/wadrail_comparator.gds and build/gds/wadrail_divider.gds, and runs `signoff run`
+on signoff/wadrail_comparator.toml, signoff/wadrail_divider.toml and signoff/wadrail.toml.
+CI runs the same two commands through `.ci/run`. `make tt` runs every bench of the whole
+circuit at the typical corner, and `make plots` redraws the datasheet's figures.
 
 ## Sign-off
 
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run whose last
 line is SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends with
-SIGNOFF OPEN. signoff/wadrail.toml holds the five leaf cells and every bench, and includes the
-locked limits in signoff/wadrail.limits.toml and signoff/corners.limits.toml, which are copied
-unchanged.
+SIGNOFF OPEN. signoff/wadrail.toml holds the six leaf cells, every bench of the whole circuit
+and the layouts of the drawn cells, and includes the locked limits in
+signoff/wadrail.limits.toml and signoff/corners.limits.toml, which are copied unchanged. The
+comparator and the divider each have a configuration of kind analog (DRC, LVS, extraction
+and one row on the block alone). signoff/crossings/ holds the crossing corners, which CI
+does not sign off (doc/crossings.rst).
 
 ## Requirements
 
-- ngspice 45 and the SKY130A PDK under `$PDK_ROOT`
-- Python 3.11 with the packages in requirements.txt (NumPy, pytest, Matplotlib)
+- ngspice 45, Magic, Netgen and KLayout, and the SKY130A PDK under `$PDK_ROOT`
+- Python 3.11 with the packages in requirements.txt (NumPy, pytest, Matplotlib, gdstk), which
+  the Makefile installs
 - `signoff`
 
 ## Repository
@@ -88,6 +97,7 @@ unchanged.
 | spice/ | one subcircuit a block and the top level wadrail.spice |
 | benches/ | ngspice testbenches, their shared harness, the shared static trip searches and measure.py |
 | gmid/ | table sweep, lookup and one sizing script a block |
+| layout/ | gdstk scripts of the comparator and the divider |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and the plot script |
-| tests/ | unit tests, with their inputs in tests/cases |
+| tests/ | unit tests, with their inputs in tests/cases and the planted faults in tests/faults |
