@@ -156,6 +156,25 @@ signoff/crossings/comparator.toml cmp`` at the same four corners:
      - -0.013 to 0.008
      - 0.002 to 0.017
 
+The trim bench runs at 27 C, so only the resistor and capacitor crossings change it. From
+``signoff sim signoff/crossings/crossings.toml trim --corner ss_cold_lowrc,ff_hot_highrc``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - trim range (trim_range), mV
+     - at least 90
+     - 94.69
+     - 91.35
+   * - largest step (trim_step), mV
+     - at most 3.2
+     - 3.07
+     - 3.01
+
 Every figure is inside its limit. The delay and ramp figures follow the reference current,
 which depends on the resistor corner more than on the transistors: ss_cold_lowrc runs 39.5 nA
 against 29.5 nA at ss_cold_high, and ff_hot_highrc 39.3 nA against 52.5 nA at ff_hot_low. The
@@ -165,10 +184,11 @@ the release delays of the crossings lie between those of ss_cold and ff_hot.
 What was not run
 ----------------
 
-- The trip and trim benches. ``signoff sim`` refuses the trip bench at these corners ("the deck
-  of bench trip never uses {vdd}, which this row or its corners set"), although it runs it at
-  the sign-off corners and the row's reason says that the bench sweeps the supply. The
-  divider's and the comparator's own benches above ran at the crossings instead, and
-  signoff/pending lists the trip rows at the crossings. The trim bench was left out for its
-  run time, about 10 minutes a corner.
+- The trip bench. ``signoff sim`` refuses it at these corners ("the deck of bench trip never
+  uses {vdd}, which this row or its corners set"), although it runs it at the sign-off
+  corners and the row's reason says that the bench sweeps the supply. The divider's and the
+  comparator's own benches above ran at the crossings instead, and signoff/pending lists the
+  trip rows at the crossings.
+- The trim bench at ss_cold_high and ff_hot_low, which differ from the sign-off corners only
+  in a supply that the bench does not use.
 - Mismatch samples at the crossings.
