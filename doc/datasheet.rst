@@ -67,10 +67,12 @@ and is then held on the TRIM pins across temperature.
 Characteristics
 ---------------
 
-Every figure is from the schematic with estimated wire loads, made by ``signoff run
-signoff/wadrail.toml`` in the CI script on a clean clone, except supply current at ss_cold
-and ff_hot, made by ``signoff sim`` of the idd bench at those corners. The README carries the
-same table with the limits of the specification.
+Every figure is from the CI run of ``.ci/run`` on a clean clone (``signoff run
+signoff/wadrail.toml``, with the comparator and the divider extracted from their layouts),
+except where ``signoff sim`` is named. Trip rows give the range over 10 mismatch samples. The
+release delay is the range over both ramps and both supply ends, with 10 samples at tt in the
+CI run and, from ``signoff sim`` of the ramp bench, 10 samples at ss_cold and 1.98 V and at
+ff_hot and 1.7 V. The README carries the same table with the limits of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -80,37 +82,48 @@ same table with the limits of the specification.
      - ss_cold
      - ff_hot
    * - falling trip after trim, 10 mismatch samples (V)
-     - 1.5970 to 1.5999
-     - 1.5968 to 1.5990
-     - 1.5979 to 1.6000
+     - 1.5977 to 1.5999
+     - 1.5980 to 1.6004
+     - 1.5974 to 1.5997
    * - hysteresis (mV)
-     - 44.8 to 45.5
-     - 44.9 to 45.5
-     - 44.7 to 45.3
+     - 44.86 to 45.74
+     - 45.00 to 45.88
+     - 44.69 to 45.52
    * - trim range and largest step (mV)
-     - 93.02, 3.03
-     - 94.52, 3.07
-     - 91.49, 2.97
+     - 93.01, 3.03
+     - 94.53, 3.07
+     - 91.49, 3.03
    * - trip delay, step to 100 mV below the trip (us)
-     - 8.78
-     - 11.26
-     - 7.09
-   * - release delay, 10 us and 1 ms ramps (us)
-     - 112.5, 121.0
-     - 178.5, 185.4
-     - 70.3, 79.5
+     - 9.49
+     - 10.96
+     - 8.33
+   * - release delay, 10 us and 1 ms ramps to 1.7 V and 1.98 V (us)
+     - 87.7 to 116.1
+     - 129.3 to 164.3 (``signoff sim``)
+     - 66.8 to 84.5 (``signoff sim``)
    * - lowest RST_N/VDD in a 1 us dip to 1.45 V
      - 0.953
-     - 0.953
-     - 0.954
+     - 0.955
+     - 0.955
    * - supply current, released (uA)
-     - 0.82
-     - 0.73
-     - 1.08
+     - 0.81
+     - 0.72 (``signoff sim``)
+     - 1.07 (``signoff sim``)
    * - reference current (nA)
      - 40.1
      - 29.1
      - 52.8
+   * - systematic comparator offset, drawn cell (mV)
+     - -0.003 to 0.012
+     - -0.013 to 0.008
+     - 0.002 to 0.017
+   * - divider TAP/VDD at code 16, drawn cell
+     - 0.56197
+     - 0.56192
+     - 0.56203
+
+The crossings of process, temperature, supply and passives are recorded in
+doc/crossings.rst.
 
 .. figure:: trim_tt.png
 

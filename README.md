@@ -29,32 +29,42 @@ TEST ------> | trim    |----------->| divider  |------>| comparator |----+--->| 
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads),
-made by `signoff run signoff/wadrail.toml` in `.ci/run` on a clean clone, of the netlists
-and benches in this commit, except supply current at ss_cold and ff_hot, which that run
-does not measure and `signoff sim signoff/wadrail.toml idd --corner CORNER` made. Trip rows
-give the range over 10 mismatch samples; the other rows are nominal. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and
-C).
+The figures below come from the CI run of `.ci/run` on a clean clone of this commit (3141 s on
+8 cores), which ran `signoff run` on signoff/wadrail.toml with the extracted comparator and
+divider and on the two configurations of the drawn cells, except where a note names
+`signoff sim`. Trip rows give the range over 10 mismatch samples at each corner. The locked
+release_delay row samples mismatch at tt alone in `signoff run`, so its ss_cold and ff_hot
+figures are from `signoff sim signoff/wadrail.toml ramp --corner CORNER --at vdd=V` with 10
+samples at ss_cold and 1.98 V and at ff_hot and 1.7 V, the slow and fast ends, and nominal
+at the other supply end (doc/crossings.rst, corners ss_cold_high and ff_hot_low, whose ramps
+are those of ss_cold and ff_hot). The other rows are nominal. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5970 to 1.5999 | 1.5968 to 1.5990 | 1.5979 to 1.6000 |
-| hysteresis | rising less falling trip (mV) | 30 to 60 | 44.8 to 45.5 | 44.9 to 45.5 | 44.7 to 45.3 |
-| untrimmed | code 16 at 27 C, 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5953 to 1.6106 | 1.5954 to 1.6108 | 1.5953 to 1.6103 |
-| trim_range | highest less lowest code (mV) | at least 90 | 93.02 | 94.52 | 91.49 |
-| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 2.97 |
-| trip_delay | step to 100 mV below the trip (us) | at most 20 | 8.78 | 11.26 | 7.09 |
-| dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.953 | 0.954 |
-| assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps | at most 0.1 | 8.7e-6 | 7.9e-6 | 9.0e-6 |
-| release_delay | rising trip to release, 10 us and 1 ms ramps (us) | 50 to 200 | 112.5, 121.0 | 178.5, 185.4 | 70.3, 79.5 |
-| release_vdd | supply at release (V) | at least 1.6 | 1.800 | 1.800 | 1.789 |
-| idd | supply current, released (uA) | at most 3 (stretch 1.5), at tt | 0.82 | 0.73 | 1.08 |
+| trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5977 to 1.5999 | 1.5980 to 1.6004 | 1.5974 to 1.5997 |
+| hysteresis | rising less falling trip (mV) | 30 to 60 | 44.86 to 45.74 | 45.00 to 45.88 | 44.69 to 45.52 |
+| untrimmed | code 16 at 27 C, mean and 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5897 to 1.6135 | 1.5898 to 1.6137 | 1.5897 to 1.6133 |
+| trim_range | highest less lowest code (mV) | at least 90 | 93.01 | 94.53 | 91.49 |
+| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 3.03 |
+| trip_delay | step to 100 mV below the trip (us) | at most 20 | 9.49 | 10.96 | 8.33 |
+| dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.955 | 0.955 |
+| assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps to 1.7 and 1.98 V | at most 0.1 | 9.6e-6 | 6.5e-6 | 9.9e-6 |
+| release_delay | rising trip to release, both ramps, 1.7 and 1.98 V (us) | 50 to 200 | 87.7 to 116.1 | 129.3 to 164.3 (`signoff sim`) | 66.8 to 84.5 (`signoff sim`) |
+| release_vdd | supply at release (V) | at least 1.6 | 1.700 | 1.700 | 1.700 |
+| idd | supply current, released (uA) | at most 3 (stretch 1.5), at tt | 0.81 | 0.72 (`signoff sim`) | 1.07 (`signoff sim`) |
 | startup | reference current after the ramps (nA) | at least 15 | 40.1 | 29.1 | 52.8 |
 | bias_loop | largest self-bias loop gain | at most 0.8 | 0.348 | 0.360 | 0.342 |
 | function_tt, function | wrong reset states in the cycle bench | 0 | 0 | 0 | 0 |
+| offset (own row) | systematic comparator offset at 1.45, 1.6 and 1.98 V (mV) | -0.5 to 0.5 | -0.003 to 0.012 | -0.013 to 0.008 | 0.002 to 0.017 |
+| ratio_mid (own row) | divider TAP/VDD at code 16 | 0.56145 to 0.56250 | 0.56197 | 0.56192 | 0.56203 |
 
-The model, the trim controller and the layouts are not built yet, so rows test_mode,
+The drawn comparator is 82.7 um by 112.0 um (9263 um2, 532 fF of extracted wiring) and the
+divider 56.1 um by 264.5 um (14844 um2, 334 fF). Both pass DRC and LVS in their own
+configurations, and the divider's two planted faults (a long tap segment, caught by
+trim_step, and an open common-centroid unit, caught by LVS) are caught.
+
+The model, the trim controller and its flow are not built yet, so rows test_mode,
 model_trip, logic_bench, logic_reset and the flow rows have no figure. signoff/pending lists
 them with every other open item.
 
