@@ -29,7 +29,7 @@ TEST ------> | trim    |----------->| divider  |------>| comparator |----+--->| 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of this commit (3141 s on
+The figures below come from the CI run of `.ci/run` on a clean clone of these netlists and benches (3141 s on
 8 cores), which ran `signoff run` on signoff/wadrail.toml with the extracted comparator and
 divider and on the two configurations of the drawn cells, except where a note names
 `signoff sim`. Trip rows give the range over 10 mismatch samples at each corner. The locked
