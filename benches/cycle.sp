@@ -32,6 +32,22 @@ CPROG SMOOTH 0 30p
 BSUP SUPB 0 V={main}*v(SMOOTH)
 .include $ROOT/benches/harness.spice
 
+* STEP CONTROL
+* Steps stay under 0.1 us in a window after every supply event and through the ramp down, where
+* GOOD switches: a longer step there let the solver flip the timer's clear latch in one step at
+* an edge of GOOD. BSTEP's 1 MHz sine, switched on inside the windows only, holds the steps there
+* through its own truncation error; elsewhere they stay under 1 us.
+VFINE FINE 0 dc 0 PWL(0 1 60u 1 60.01u 0 400u 0 400.01u 1 430u 1 430.01u 0
++ {brownout_t} 0 {brownout_t+0.01u} 1 {brownout_t+60u} 1 {brownout_t+60.01u} 0
++ {sag1_t} 0 {sag1_t+0.01u} 1 {sag1_t+40u} 1 {sag1_t+40.01u} 0
++ {sag1_t+sag_hold} 0 {sag1_t+sag_hold+0.01u} 1 {sag1_t+sag_hold+40u} 1 {sag1_t+sag_hold+40.01u} 0
++ {sag2_t} 0 {sag2_t+0.01u} 1 {sag2_t+40u} 1 {sag2_t+40.01u} 0
++ {sag2_t+sag_hold} 0 {sag2_t+sag_hold+0.01u} 1 {sag2_t+sag_hold+40u} 1 {sag2_t+sag_hold+40.01u} 0
++ {down_t+70u} 0 {down_t+70.01u} 1 {down_t+480u} 1 {down_t+480.01u} 0
++ {up2_t} 0 {up2_t+0.01u} 1 {up2_t+60u} 1 {up2_t+60.01u} 0)
+BSTEP STEP 0 V=v(FINE)*sin(6.2832e6*time)
+CSTEP STEP 0 1p
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,19 +57,24 @@ save v(cmp) v(vdd) v(rst_n)
 .endc
 
 * STATIC FALLING TRIP
+* To 0.6 mV over the whole range: it only places the ramps and checks of the sequence.
+.control
+set fall_from = 0
+set fall_to = 300000
+set fall_steps = 9
+.endc
 .include $ROOT/benches/fall_trip.spice
 
 * STATIC RISING TRIP, ON A RAMP OF 53 MV/MS
 .control
-let rise_time = 1.7m
+let rise_rate = 53
 .endc
 .include $ROOT/benches/rise_trip.spice
 
 .control
 * SEQUENCE
-* Steps stay under 0.1 us: a longer step let the solver flip the timer's clear latch
-* in one step at an edge of GOOD.
-tran 50n $&end_t 0 0.1u
+* Steps of at most 1 us, and under 0.1 us inside the windows of VFINE.
+tran 50n $&end_t 0 1u
 wrdata tran.txt v(vdd) v(rst_n)
 echo "brownout_t $&brownout_t" > timing.txt
 echo "sag1_t $&sag1_t" >> timing.txt

@@ -18,6 +18,12 @@ save v(cmp) v(vdd) v(rst_n)
 .endc
 
 * STATIC FALLING TRIP
+* To 0.6 mV over the whole range: it only places the step.
+.control
+set fall_from = 0
+set fall_to = 300000
+set fall_steps = 9
+.endc
 .include $ROOT/benches/fall_trip.spice
 
 .control

@@ -1,4 +1,4 @@
-Wadrail trim: falling trip at every code, each by bisection to 10 uV at 27 C
+Wadrail trim: falling trip at every code, each held between two operating points 10 uV apart at 27 C
 .include $ROOT/spice/wadrail.spice
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0 test=1
@@ -10,72 +10,138 @@ VSUP SUPB 0 dc 1.6
 set num_threads=1
 shell rm -f trips.txt
 
-* BISECTION A CODE
-* The bounds are kept in uV above 1.5 V, because a substituted value carries six digits.
-* Each code after the first is searched from 2.5 mV to 3.5 mV above the last trip, in 7 steps
-* of an operating point instead of 15. A trip that ends on an edge of that window lies outside
-* it, and the code is searched again over the whole range.
+* SEARCH
+* Supplies are kept in uV above 1.5 V, and tap voltages in uV from 0.9 V, because a substituted
+* value carries six digits. Each operating point is solved afresh, so a code is set with alter
+* on the level sources, with no reset. TEST high holds the hysteresis switch open.
+* Code 0 is bisected from 1.5 V to 1.7 V in 15 steps (6.1 uV).
+* Each later code is first tried 5 uV above the last trip plus the last step (3 mV for code 1).
+* That point's tap and VDD give the divider's ratio at the new code, and with it the supply at
+* which the tap reaches the level that it had at the last trip: the comparator's threshold moves
+* only with the supply's few mV. The supply's drop to VDD, taken from the last trip's lowest
+* point with CMP high, is added, because the comparator's output stage draws more current near
+* balance. If that supply lies more than 2 uV from the first guess, the search starts again
+* from it. Two points 5 uV either side then hold the trip between them; if they do not, the
+* pair moves 10 uV towards the trip. A code not held within six operating points is bisected
+* like code 0.
 let previous = -1
+let last_step = 3000
+let level = 0.9
+let drop = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit = floor($code/16)
-  alterparam b4 = $&bit
+  alter VL4 dc = $&bit
   let bit = floor($code/8) - 2*floor($code/16)
-  alterparam b3 = $&bit
+  alter VL3 dc = $&bit
   let bit = floor($code/4) - 2*floor($code/8)
-  alterparam b2 = $&bit
+  alter VL2 dc = $&bit
   let bit = floor($code/2) - 2*floor($code/4)
-  alterparam b1 = $&bit
+  alter VL1 dc = $&bit
   let bit = $code - 2*floor($code/2)
-  alterparam b0 = $&bit
-  reset
-  set window = 1
-  if previous < 0
-    set window = 0
-  end
-  repeat 2
-    if $window eq 1
-      let edge = previous + 2500
-      set low = "$&edge"
-      let edge = previous + 3500
-      set high = "$&edge"
-      let steps = 7
-    else
-      set low = 0
-      set high = 200000
-      let steps = 15
+  alter VL0 dc = $&bit
+  let held = 0
+  if previous >= 0
+    let guess = previous + last_step
+    let low = guess - 5
+    let high = guess + 5
+    set ratio_known = 0
+    let moves = 0
+    * The loop ends on its condition: a continue inside an if here also left the loop over codes.
+    while moves + 6*held < 6
+      set point = "$&high"
+      alter VSUP dc = 1.5+$point*1e-6
+      op
+      let above = v(cmp) gt 0.5*v(vdd)
+      set above = "$&above"
+      let tap = (v(xdut.tap) - 0.9)*1e6
+      set tap = "$&tap"
+      let vdd = (v(vdd) - 1.5)*1e6
+      set vdd = "$&vdd"
+      destroy all
+      let moves = moves + 1
+      if $above eq 1
+        set tap_high = $tap
+        set vdd_high = $vdd
+        set point_high = $point
+      end
+      set pair = 1
+      if $ratio_known eq 0
+        * the supply that puts the tap at the last trip's level, from this code's ratio
+        set ratio_known = 1
+        let ratio = (0.9 + $tap*1e-6)/(1.5 + $vdd*1e-6)
+        let better = floor((level/ratio + drop - 1.5)*1e6 + 0.5)
+        if abs(better - guess) > 2
+          let guess = better
+          let low = guess - 5
+          let high = guess + 5
+          set pair = 0
+        end
+      end
+      if $pair eq 1
+        if $above eq 0
+          * the trip lies above the pair
+          let low = low + 10
+          let high = high + 10
+          set pair = 0
+        end
+      end
+      if $pair eq 1
+        set point = "$&low"
+        alter VSUP dc = 1.5+$point*1e-6
+        op
+        let above = v(cmp) gt 0.5*v(vdd)
+        set above = "$&above"
+        destroy all
+        let moves = moves + 1
+        if $above eq 1
+          * the trip lies below the pair
+          let low = low - 10
+          let high = high - 10
+        else
+          let held = 1
+        end
+      end
     end
-    set from = $low
-    set to = $high
+  end
+  if held eq 0
+    set lo = 0
+    set hi = 200000
     let step = 0
-    while step < steps
+    while step < 15
       let step = step + 1
-      let middle = floor(($low + $high)/2)
+      let middle = floor(($lo + $hi)/2)
       set middle = "$&middle"
       alter VSUP dc = 1.5+$middle*1e-6
       op
-      if v(cmp) > 0.5*v(vdd)
-        set high = $middle
-      else
-        set low = $middle
-      end
+      let above = v(cmp) gt 0.5*v(vdd)
+      set above = "$&above"
+      let tap = (v(xdut.tap) - 0.9)*1e6
+      set tap = "$&tap"
+      let vdd = (v(vdd) - 1.5)*1e6
+      set vdd = "$&vdd"
       destroy all
-    end
-    set found = 1
-    if $window eq 1
-      if $low eq $from
-        set found = 0
+      if $above eq 1
+        set hi = $middle
+        set tap_high = $tap
+        set vdd_high = $vdd
+        set point_high = $middle
+      else
+        set lo = $middle
       end
-      if $high eq $to
-        set found = 0
-      end
     end
-    if $found eq 1
-      break
-    end
-    set window = 0
+    let low = $lo
+    let high = $hi
   end
-  let previous = ($low + $high)*0.5
+  if previous >= 0
+    let last_step = (low + high)*0.5 - previous
+  end
+  let previous = (low + high)*0.5
   let trip = 1.5 + previous*1e-6
+  * The tap's level at this trip, and the supply's drop to VDD, from the lowest point with CMP
+  * high: that drop depends on the comparator's state.
+  let ratio = (0.9 + $tap_high*1e-6)/(1.5 + $vdd_high*1e-6)
+  let level = 0.9 + $tap_high*1e-6 - ratio*($point_high - previous)*1e-6
+  let drop = ($point_high - $vdd_high)*1e-6
   echo "$code $&trip" >> trips.txt
 end
 .endc

@@ -58,15 +58,28 @@ end
 let code = 16*$k4 + 8*$k3 + 4*$k2 + 2*$k1 + $k0
 print code
 
+* UNTRIMMED WINDOW
+* The code found puts the trip at 27 C just under 1.600 V, and the codes lie about 3 mV apart,
+* so the middle code's trip is looked for within 8 mV of 1.600 V + (15.5 - code) * 3 mV.
+let centre = 150000 + (15.5 - code)*3000
+let edge = floor(centre - 8000)
+set untrimmed_from = "$&edge"
+let edge = floor(centre + 8000)
+set untrimmed_to = "$&edge"
+
 * TRIMMED FALLING TRIP AT THE CORNER TEMPERATURE
-* The shared searches set the supply with VSWEEP alone.
+* The shared searches set the supply with VSWEEP alone. The window holds 1.575 V to 1.625 V,
+* 10 mV beyond the row's limits on both sides, in 13 steps (6.1 uV).
 alterparam main = 0
+set fall_from = 125000
+set fall_to = 175000
+set fall_steps = 13
 .endc
 .include $ROOT/benches/fall_trip.spice
 
 * TRIMMED RISING TRIP, ON A RAMP OF 20 MV/MS
 .control
-let rise_time = 4.5m
+let rise_rate = 20
 .endc
 .include $ROOT/benches/rise_trip.spice
 
@@ -79,19 +92,49 @@ alterparam b1 = 0
 alterparam b0 = 0
 alterparam test = 1
 reset
-set low = 0
-set high = 300000
-repeat 16
-  let middle = floor(($low + $high)/2)
-  set middle = "$&middle"
-  alter VSUP dc = 1.45+$middle*1e-6
-  dc temp 27 27 1
-  if v(cmp) > 0.5*v(vdd)
-    set high = $middle
-  else
-    set low = $middle
+destroy all
+* In 11 steps (7.8 uV); a trip on an edge of the window lies outside it, and the search runs
+* again from 1.45 V to 1.75 V in 16 steps (4.6 uV).
+set low = $untrimmed_from
+set high = $untrimmed_to
+let steps = 11
+set window = 1
+* The passes end on their condition, because a break inside an if can leave more than its loop.
+set found = 0
+repeat 2
+  if $found eq 0
+    set from = $low
+    set to = $high
+    let step = 0
+    while step < steps
+      let step = step + 1
+      let middle = floor(($low + $high)/2)
+      set middle = "$&middle"
+      alter VSUP dc = 1.45+$middle*1e-6
+      dc temp 27 27 1
+      if v(cmp) > 0.5*v(vdd)
+        set high = $middle
+      else
+        set low = $middle
+      end
+      destroy all
+    end
+    set found = 1
+    if $window eq 1
+      if $low eq $from
+        set found = 0
+      end
+      if $high eq $to
+        set found = 0
+      end
+    end
+    if $found eq 0
+      set window = 0
+      set low = 0
+      set high = 300000
+      let steps = 16
+    end
   end
-  destroy all
 end
 let untrimmed_v = 1.45 + ($low + $high)*0.5e-6
 echo "untrimmed_v $&untrimmed_v" >> static.txt

@@ -189,8 +189,9 @@ Benches
   bench at tt read 3.5 us instead of 8.8 us. In a single step at the falling edge of GOOD the
   solver moved C_T from 1.55 V to 0 V, DLY low and CLR high together, which is the other
   consistent state of the loop through the Schmitt trigger and the clear gate. A real
-  capacitor discharges at 200 nA and takes about 3 us. Every transient bench now limits the
+  capacitor discharges at 200 nA and takes about 3 us. Every transient bench then limited the
   step to 0.1 us, and the delay at ff_hot then reads 7.1 us, with GOOD falling after 4.0 us.
+  The ramp and cycle benches have since kept short steps only where GOOD switches (below).
 - **Ramp bench cost.** A ramp run at ss_cold, 1.98 V and 1 ms took 145 s by ngspice's own
   count, most of it in 16 operating points of
   the falling-trip search and a transient of tramp + 400 us at 0.1 us steps. The bench now
@@ -204,6 +205,47 @@ Benches
   pulse while the bias starts. The rising trip is therefore the last rise of CMP on the climb,
   and a unit test covers an early pulse.
 - **Trim bench cost.** The trim bench bisected every code over 200 mV in 15 operating points,
-  about 14 minutes a run at tt (``signoff sim`` of the trim bench). Each code after the first is now searched in a 1 mV window from
-  2.5 mV above the last trip, in 7 steps, and over the whole range again if the trip lands on
-  an edge of the window.
+  about 14 minutes a run at tt (``signoff sim`` of the trim bench). A 1 mV window from 2.5 mV
+  above the last trip, in 7 steps, cut that to about 12.5 minutes a run in CI, which ran it
+  three times and then three times more for the planted segment fault, on the critical path
+  both times. Each operating point costs about 3 s, because in HSPICE compatibility mode every
+  one starts from its own initial guess and needs gmin stepping; neither a DC sweep nor a
+  ``.nodeset`` keeps the last solution. The bench now sets a code with ``alter`` on level
+  sources, so it needs no reset, and predicts each code's trip from one operating point: the
+  tap's voltage there gives the divider's ratio at the new code, and the trip is where the tap
+  reaches the level that it had at the last trip. Two points 5 uV either side of the
+  prediction then hold the trip. A code takes two to four operating points instead of seven
+  (scratch deck of codes 0 to 12 at tt). At ss_cold the run took 326 s against 711 s in CI,
+  its 32 trips lie within 30 uV of that run's, about the width of the dead band below, and
+  trim_range and trim_step read 94.54 mV and 3.07 mV against 94.53 mV and 3.07 mV
+  (``signoff sim signoff/wadrail.toml trim --corner ss_cold``).
+- **A dead band from the supply's series resistor.** Near balance the comparator's output
+  inverter draws up to about 2 uA more. Across the bench's 10 ohm supply resistor that moves
+  VDD by up to 20 uV, which moves the tap against the reference: over about 30 uV of the
+  source's value the operating point holds the tap at the threshold and OUT between the
+  rails (trim bench, tt, codes 8 and 9). A prediction from the source's value then missed by
+  up to 30 uV. The trim bench now takes the ratio from VDD itself and adds the drop that it
+  read at the last trip's lowest point with CMP high.
+- **Control flow in ngspice's scripts.** A ``continue`` inside an ``if`` within a ``while``
+  within a ``foreach`` left the ``foreach`` too, so the trim bench wrote code 0 alone and the
+  measurement failed on the missing codes. A variable holding a word never compared equal to
+  that word with ``eq``, and ``let x = a > b`` wrote a file named ``b``: ``>`` is a
+  redirection there (scratch decks). The benches
+  now end their loops on their conditions, compare numbers only, and use ``gt`` in ``let``.
+- **Trip bench cost.** A trip run took 150 to 250 s in CI, 30 runs a configuration. Its two
+  bisections over 300 mV in 16 steps now search windows: the trimmed falling trip from
+  1.575 V to 1.625 V in 13 steps (6.1 uV), 10 mV beyond the row's limits, and the untrimmed
+  trip within 8 mV of the trip that the trim code predicts, in 11 steps (7.8 uV); a trip on
+  an edge of its window is searched again over the whole range. The rising-trip ramp now
+  climbs in 50 us to 20 mV above the falling trip, below any rising trip that the hysteresis
+  row accepts, and only then at 20 mV/ms, in steps of up to 2 us. At ss_cold over the ten
+  mismatch samples the trimmed trips match the CI run of the old bench to 10 uV, the
+  untrimmed ones to 20 uV and the hysteresis to 50 uV, and a run takes 125 to 210 s with
+  ten runs sharing eight cores (``signoff sim signoff/wadrail.toml trip --corner ss_cold``).
+- **Cycle bench cost.** The cycle bench held every step under 0.1 us for 3.5 ms, about 400 s
+  a run in CI. The delay and cycle benches need their falling trip only to place the step
+  and the checks, so they bisect it over 300 mV in 9 steps (0.6 mV). The cycle's steps stay
+  under 0.1 us only in windows after each supply event and through the ramp down, where GOOD
+  switches, through a 1 MHz sine source that is on inside the windows alone, and under 1 us
+  elsewhere. At ss_cold the run took 144 s; the reset edges moved by at most 0.6 us from
+  the CI run and no check failed (``signoff sim signoff/wadrail.toml cycle --corner ss_cold``).

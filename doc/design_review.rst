@@ -43,7 +43,8 @@ runs, added R11 to R14, whose fixes came after it. No limit was eased.
        0.5 mV sweep or the mismatch of a 0.35 um unit pushes over 3.2 mV.
      - high
      - Segments graded from 1.117e-3 to 0.998e-3 of R_total for equal 3.00 mV steps,
-       tap units at least 0.69 um wide, each trip bisected to 10 uV.
+       tap units at least 0.69 um wide, each trip held between two operating points
+       10 uV apart.
      - trim bench (rows trim_step, trim_range)
    * - R5
      - The ss_cold supply of 1.62 V lies below the highest rising trip that the rows
