@@ -24,12 +24,21 @@ $(TABLES) &: gmid/sweep.py gmid/kit.py | $(REQUIREMENTS)
 	$(PYTHON) gmid/sweep.py --jobs $(JOBS)
 
 # SIZING SCRIPTS
+# They run side by side, each into its own log, which is printed in order once all have ended.
+# size_divider.py exits with 3 when it misses its settling goal, which signoff/pending lists.
+SIZERS = comparator divider bias timer buffer
+
 size: tables
-	$(PYTHON) gmid/size_comparator.py
-	$(PYTHON) gmid/size_divider.py || test $$? -eq 3
-	$(PYTHON) gmid/size_bias.py
-	$(PYTHON) gmid/size_timer.py
-	$(PYTHON) gmid/size_buffer.py
+	@mkdir -p build/log; \
+	for block in $(SIZERS); do \
+	  ($(PYTHON) gmid/size_$$block.py > build/log/size_$$block.txt 2>&1; \
+	   echo $$? > build/log/size_$$block.status) & \
+	done; wait; status=0; \
+	for block in $(SIZERS); do \
+	  echo "$(PYTHON) gmid/size_$$block.py"; cat build/log/size_$$block.txt; \
+	  code=$$(cat build/log/size_$$block.status); \
+	  if [ $$code -ne 0 ] && ! [ $$block-$$code = divider-3 ]; then status=1; fi; \
+	done; exit $$status
 
 # DRAWN CELLS
 layout: | $(REQUIREMENTS)
@@ -41,8 +50,20 @@ tt: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS); done
 
 # SIGN-OFF OF EVERY CONFIGURATION, AND TESTS
+# The drawn cells' configurations run beside the top one, each into its own log, which is
+# printed once the top one has ended; any configuration that fails fails the target.
+CELL_CONFIGS = $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: size layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
+	@mkdir -p build/log; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	  signoff run $$config -j $(JOBS) > build/log/$$(basename $$config .toml).txt 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; status=0; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do cat build/log/$$(basename $$config .toml).txt; done; \
+	exit $$status
 
 check: | $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests

@@ -86,17 +86,17 @@ ff_hot and 1.7 V. The README carries the same table with the limits of the speci
      - 1.5980 to 1.6004
      - 1.5974 to 1.5997
    * - hysteresis (mV)
-     - 44.86 to 45.74
-     - 45.00 to 45.88
-     - 44.69 to 45.52
+     - 44.82 to 45.62
+     - 44.98 to 45.86
+     - 44.56 to 45.45
    * - trim range and largest step (mV)
-     - 93.01, 3.03
-     - 94.53, 3.07
-     - 91.49, 3.03
+     - 93.01, 3.02
+     - 94.54, 3.07
+     - 91.49, 2.98
    * - trip delay, step to 100 mV below the trip (us)
-     - 9.49
-     - 10.96
-     - 8.33
+     - 9.54
+     - 10.91
+     - 8.32
    * - release delay, 10 us and 1 ms ramps to 1.7 V and 1.98 V (us)
      - 87.7 to 116.1
      - 129.3 to 164.3 (``signoff sim``)

@@ -29,7 +29,7 @@ TEST ------> | trim    |----------->| divider  |------>| comparator |----+--->| 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of these netlists and benches (3141 s on
+The figures below come from the CI run of `.ci/run` on a clean clone of these netlists and benches (2339 s on
 8 cores), which ran `signoff run` on signoff/wadrail.toml with the extracted comparator and
 divider and on the two configurations of the drawn cells, except where a note names
 `signoff sim`. Trip rows give the range over 10 mismatch samples at each corner. The locked
@@ -43,11 +43,11 @@ are those of ss_cold and ff_hot). The other rows are nominal. The corners are tt
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | trip_fall | falling trip after trim (V) | 1.585 to 1.615 | 1.5977 to 1.5999 | 1.5980 to 1.6004 | 1.5974 to 1.5997 |
-| hysteresis | rising less falling trip (mV) | 30 to 60 | 44.86 to 45.74 | 45.00 to 45.88 | 44.69 to 45.52 |
-| untrimmed | code 16 at 27 C, mean and 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5897 to 1.6135 | 1.5898 to 1.6137 | 1.5897 to 1.6133 |
-| trim_range | highest less lowest code (mV) | at least 90 | 93.01 | 94.53 | 91.49 |
-| trim_step | largest step (mV) | at most 3.2 | 3.03 | 3.07 | 3.03 |
-| trip_delay | step to 100 mV below the trip (us) | at most 20 | 9.49 | 10.96 | 8.33 |
+| hysteresis | rising less falling trip (mV) | 30 to 60 | 44.82 to 45.62 | 44.98 to 45.86 | 44.56 to 45.45 |
+| untrimmed | code 16 at 27 C, mean and 3 sigma (V, stretch) | 1.555 to 1.645 | 1.5897 to 1.6135 | 1.5898 to 1.6137 | 1.5896 to 1.6132 |
+| trim_range | highest less lowest code (mV) | at least 90 | 93.01 | 94.54 | 91.49 |
+| trim_step | largest step (mV) | at most 3.2 | 3.02 | 3.07 | 2.98 |
+| trip_delay | step to 100 mV below the trip (us) | at most 20 | 9.54 | 10.91 | 8.32 |
 | dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.955 | 0.955 |
 | assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps to 1.7 and 1.98 V | at most 0.1 | 9.6e-6 | 6.5e-6 | 9.9e-6 |
 | release_delay | rising trip to release, both ramps, 1.7 and 1.98 V (us) | 50 to 200 | 87.7 to 116.1 | 129.3 to 164.3 (`signoff sim`) | 66.8 to 84.5 (`signoff sim`) |
@@ -76,9 +76,11 @@ make check     # unit tests of the gm/ID lookup and the measurement code
 ```
 
 Both install the Python packages of requirements.txt on first use. `make signoff` builds the
-gm/ID tables (about 6 minutes on 4 workers), runs the sizing script of each block, draws
-build/gds/wadrail_comparator.gds and build/gds/wadrail_divider.gds, and runs `signoff run`
-on signoff/wadrail_comparator.toml, signoff/wadrail_divider.toml and signoff/wadrail.toml.
+gm/ID tables (about 3.5 minutes on 8 workers), runs the sizing scripts of the blocks side by
+side and prints their logs in turn, draws build/gds/wadrail_comparator.gds and
+build/gds/wadrail_divider.gds, and runs `signoff run` on signoff/wadrail.toml, with
+signoff/wadrail_comparator.toml and signoff/wadrail_divider.toml beside it; their output
+follows that of the top configuration.
 CI runs the same two commands through `.ci/run`. `make tt` runs every bench of the whole
 circuit at the typical corner, and `make plots` redraws the datasheet's figures.
 
