@@ -20,10 +20,10 @@ shell rm -f trips.txt
 * which the tap reaches the level that it had at the last trip: the comparator's threshold moves
 * only with the supply's few mV. The supply's drop to VDD, taken from the last trip's lowest
 * point with CMP high, is added, because the comparator's output stage draws more current near
-* balance. If that supply lies more than 2 uV from the first guess, the search starts again
-* from it. Two points 5 uV either side then hold the trip between them; if they do not, the
-* pair moves 10 uV towards the trip. A code not held within six operating points is bisected
-* like code 0.
+* balance. Each next point lies 10 uV from the nearer side already known when the prediction
+* lies within 10 uV of it, and 5 uV from the prediction otherwise, until a point with CMP low
+* and one with CMP high lie at most 10 uV apart. A code not held within twelve operating points
+* is bisected like code 0.
 let previous = -1
 let last_step = 3000
 let level = 0.9
@@ -41,67 +41,62 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter VL0 dc = $&bit
   let held = 0
   if previous >= 0
-    let guess = previous + last_step
-    let low = guess - 5
-    let high = guess + 5
+    * below: the highest point with CMP low; over: the lowest with CMP high
+    let below = -1e9
+    let over = 1e9
+    let aim = previous + last_step
+    let point = aim + 5
     set ratio_known = 0
     let moves = 0
     * The loop ends on its condition: a continue inside an if here also left the loop over codes.
-    while moves + 6*held < 6
-      set point = "$&high"
-      alter VSUP dc = 1.5+$point*1e-6
+    while moves + 12*held < 12
+      set at = "$&point"
+      alter VSUP dc = 1.5+$at*1e-6
       op
-      let above = v(cmp) gt 0.5*v(vdd)
-      set above = "$&above"
+      let state = v(cmp) gt 0.5*v(vdd)
+      set state = "$&state"
       let tap = (v(xdut.tap) - 0.9)*1e6
       set tap = "$&tap"
       let vdd = (v(vdd) - 1.5)*1e6
       set vdd = "$&vdd"
       destroy all
       let moves = moves + 1
-      if $above eq 1
+      if $state eq 1
+        let over = $at
         set tap_high = $tap
         set vdd_high = $vdd
-        set point_high = $point
+        set point_high = $at
+      else
+        let below = $at
       end
-      set pair = 1
       if $ratio_known eq 0
         * the supply that puts the tap at the last trip's level, from this code's ratio
         set ratio_known = 1
         let ratio = (0.9 + $tap*1e-6)/(1.5 + $vdd*1e-6)
-        let better = floor((level/ratio + drop - 1.5)*1e6 + 0.5)
-        if abs(better - guess) > 2
-          let guess = better
-          let low = guess - 5
-          let high = guess + 5
-          set pair = 0
-        end
+        let aim = floor((level/ratio + drop - 1.5)*1e6 + 0.5)
       end
-      if $pair eq 1
-        if $above eq 0
-          * the trip lies above the pair
-          let low = low + 10
-          let high = high + 10
-          set pair = 0
-        end
-      end
-      if $pair eq 1
-        set point = "$&low"
-        alter VSUP dc = 1.5+$point*1e-6
-        op
-        let above = v(cmp) gt 0.5*v(vdd)
-        set above = "$&above"
-        destroy all
-        let moves = moves + 1
-        if $above eq 1
-          * the trip lies below the pair
-          let low = low - 10
-          let high = high - 10
+      if over - below le 10
+        let held = 1
+      else
+        * next: 10 uV from the nearer known side when the aim lies within 10 uV of it,
+        * else 5 uV from the aim, on the side that the last point did not hold
+        if aim le below + 10
+          let point = below + 10
         else
-          let held = 1
+          if aim ge over - 10
+            let point = over - 10
+          else
+            if $state eq 1
+              let point = aim - 5
+            else
+              let point = aim + 5
+            end
+          end
         end
       end
     end
+    let low = below
+    let high = over
   end
   if held eq 0
     set lo = 0

@@ -213,12 +213,16 @@ Benches
   ``.nodeset`` keeps the last solution. The bench now sets a code with ``alter`` on level
   sources, so it needs no reset, and predicts each code's trip from one operating point: the
   tap's voltage there gives the divider's ratio at the new code, and the trip is where the tap
-  reaches the level that it had at the last trip. Two points 5 uV either side of the
-  prediction then hold the trip. A code takes two to four operating points instead of seven
-  (scratch deck of codes 0 to 12 at tt). At ss_cold the run took 326 s against 711 s in CI,
-  its 32 trips lie within 30 uV of that run's, about the width of the dead band below, and
-  trim_range and trim_step read 94.54 mV and 3.07 mV against 94.53 mV and 3.07 mV
-  (``signoff sim signoff/wadrail.toml trim --corner ss_cold``).
+  reaches the level that it had at the last trip. Further points close on the prediction
+  until a point with CMP low and one with CMP high lie at most 10 uV apart. In a first form of
+  the search, which tried a pair 5 uV either side of the prediction and moved it 10 uV at a
+  miss, the run at ss_cold took 326 s against 711 s in CI, its 32 trips lay within 30 uV of
+  that run's, about the width of the dead band below, and trim_range and trim_step read
+  94.54 mV and 3.07 mV against 94.53 mV and 3.07 mV (``signoff sim signoff/wadrail.toml trim
+  --corner ss_cold``). In CI that form took 98 to 137 operating points a run. The present
+  rule, which steps 10 uV from the side already found when the prediction lies near it, took
+  2 to 4 points a code, 2.4 on average, over codes 1 to 15 at tt, with trips within 10 uV of
+  the first form's (scratch decks built from a ``signoff sim`` run of the trim bench at tt).
 - **A dead band from the supply's series resistor.** Near balance the comparator's output
   inverter draws up to about 2 uA more. Across the bench's 10 ohm supply resistor that moves
   VDD by up to 20 uV, which moves the tap against the reference: over about 30 uV of the
