@@ -67,7 +67,7 @@ and is then held on the TRIM pins across temperature.
 Characteristics
 ---------------
 
-Every figure is from the CI run of ``.ci/run`` on a clean clone (``signoff run
+Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 6eadf12 (``signoff run
 signoff/wadrail.toml``, with the comparator and the divider extracted from their layouts),
 except where ``signoff sim`` is named. Trip rows give the range over 10 mismatch samples. The
 release delay is the range over both ramps and both supply ends, with 10 samples at tt in the

@@ -29,8 +29,10 @@ TEST ------> | trim    |----------->| divider  |------>| comparator |----+--->| 
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` on a clean clone of these netlists and benches (2339 s on
-8 cores), which ran `signoff run` on signoff/wadrail.toml with the extracted comparator and
+The figures below come from the CI run of `.ci/run` on a clean clone of commit 6eadf12 (2339 s
+on 8 cores). Its netlists are these, and its benches differ only in the trim bench's search
+rule, whose newer form found the same trips to 10 uV over codes 0 to 15 at tt in a scratch
+deck. That run ran `signoff run` on signoff/wadrail.toml with the extracted comparator and
 divider and on the two configurations of the drawn cells, except where a note names
 `signoff sim`. Trip rows give the range over 10 mismatch samples at each corner. The locked
 release_delay row samples mismatch at tt alone in `signoff run`, so its ss_cold and ff_hot
