@@ -71,8 +71,9 @@ Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 6eadf1
 signoff/wadrail.toml``, with the comparator and the divider extracted from their layouts),
 except where ``signoff sim`` is named. Trip rows give the range over 10 mismatch samples. The
 release delay is the range over both ramps and both supply ends, with 10 samples at tt in the
-CI run and, from ``signoff sim`` of the ramp bench, 10 samples at ss_cold and 1.98 V and at
-ff_hot and 1.7 V. The README carries the same table with the limits of the specification.
+CI run and, from ``signoff sim`` of the ramp bench, 10 samples at each supply end at ss_cold
+and at ff_hot. The README carries the same table with the limits of the specification, and
+names those runs.
 
 .. list-table::
    :header-rows: 1
@@ -98,9 +99,9 @@ ff_hot and 1.7 V. The README carries the same table with the limits of the speci
      - 10.91
      - 8.32
    * - release delay, 10 us and 1 ms ramps to 1.7 V and 1.98 V (us)
-     - 87.7 to 116.1
-     - 129.3 to 164.3 (``signoff sim``)
-     - 66.8 to 84.5 (``signoff sim``)
+     - 87.5 to 116.1
+     - 124.0 to 164.3 (``signoff sim``)
+     - 66.8 to 89.3 (``signoff sim``)
    * - lowest RST_N/VDD in a 1 us dip to 1.45 V
      - 0.953
      - 0.955

@@ -37,9 +37,10 @@ divider and on the two configurations of the drawn cells, except where a note na
 `signoff sim`. Trip rows give the range over 10 mismatch samples at each corner. The locked
 release_delay row samples mismatch at tt alone in `signoff run`, so its ss_cold and ff_hot
 figures are from `signoff sim signoff/wadrail.toml ramp --corner CORNER --at vdd=V` with 10
-samples at ss_cold and 1.98 V and at ff_hot and 1.7 V, the slow and fast ends, and nominal
-at the other supply end (doc/crossings.rst, corners ss_cold_high and ff_hot_low, whose ramps
-are those of ss_cold and ff_hot). The other rows are nominal. The corners are tt (1.8 V,
+samples and both ramps at each corner and supply end: 134.7 to 164.3 us at ss_cold and
+1.98 V and 66.8 to 74.8 us at ff_hot and 1.7 V (runs of the same ramp bench and timer before
+the last bench changes), 124.0 to 147.3 us at ss_cold and 1.7 V and 72.4 to 89.3 us at
+ff_hot and 1.98 V (runs of these netlists). The other rows are nominal. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
@@ -52,7 +53,7 @@ are those of ss_cold and ff_hot). The other rows are nominal. The corners are tt
 | trip_delay | step to 100 mV below the trip (us) | at most 20 | 9.54 | 10.91 | 8.32 |
 | dip | lowest RST_N/VDD in a 1 us dip to 1.45 V | at least 0.8 | 0.953 | 0.955 | 0.955 |
 | assert_early | highest RST_N/VDD from 1.0 V, 10 us and 1 ms ramps to 1.7 and 1.98 V | at most 0.1 | 9.6e-6 | 6.5e-6 | 9.9e-6 |
-| release_delay | rising trip to release, both ramps, 1.7 and 1.98 V (us) | 50 to 200 | 87.7 to 116.1 | 129.3 to 164.3 (`signoff sim`) | 66.8 to 84.5 (`signoff sim`) |
+| release_delay | rising trip to release, both ramps, 1.7 and 1.98 V (us) | 50 to 200 | 87.5 to 116.1 | 124.0 to 164.3 (`signoff sim`) | 66.8 to 89.3 (`signoff sim`) |
 | release_vdd | supply at release (V) | at least 1.6 | 1.700 | 1.700 | 1.700 |
 | idd | supply current, released (uA) | at most 3 (stretch 1.5), at tt | 0.81 | 0.72 (`signoff sim`) | 1.07 (`signoff sim`) |
 | startup | reference current after the ramps (nA) | at least 15 | 40.1 | 29.1 | 52.8 |
