@@ -23,21 +23,21 @@ tables: $(TABLES)
 $(TABLES) &: gmid/sweep.py gmid/kit.py | $(REQUIREMENTS)
 	$(PYTHON) gmid/sweep.py --jobs $(JOBS)
 
-# SIZING SCRIPTS
+# SIZING SCRIPTS AND THE COMPARATOR'S SIZING REPORT
 # They run side by side, each into its own log, which is printed in order once all have ended.
 # size_divider.py exits with 3 when it misses its settling goal, which signoff/pending lists.
-SIZERS = comparator divider bias timer buffer
+SIZERS = size_comparator size_divider size_bias size_timer size_buffer comparator_report
 
 size: tables
 	@mkdir -p build/log; \
-	for block in $(SIZERS); do \
-	  ($(PYTHON) gmid/size_$$block.py > build/log/size_$$block.txt 2>&1; \
-	   echo $$? > build/log/size_$$block.status) & \
+	for script in $(SIZERS); do \
+	  ($(PYTHON) gmid/$$script.py > build/log/$$script.txt 2>&1; \
+	   echo $$? > build/log/$$script.status) & \
 	done; wait; status=0; \
-	for block in $(SIZERS); do \
-	  echo "$(PYTHON) gmid/size_$$block.py"; cat build/log/size_$$block.txt; \
-	  code=$$(cat build/log/size_$$block.status); \
-	  if [ $$code -ne 0 ] && ! [ $$block-$$code = divider-3 ]; then status=1; fi; \
+	for script in $(SIZERS); do \
+	  echo "$(PYTHON) gmid/$$script.py"; cat build/log/$$script.txt; \
+	  code=$$(cat build/log/$$script.status); \
+	  if [ $$code -ne 0 ] && ! [ $$script-$$code = size_divider-3 ]; then status=1; fi; \
 	done; exit $$status
 
 # DRAWN CELLS

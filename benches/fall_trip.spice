@@ -1,9 +1,11 @@
 * Static falling trip, for decks that include it between their own control sections: the
-* trimmed monitor's falling trip by bisection of operating points over VSWEEP, written to
-* static.txt as fall_v and left in the vector fall_v.
+* monitor's falling trip by bisection of operating points over VSWEEP, appended to static.txt
+* as fall_v and left in the vector fall_v.
 * The deck sets three variables first: fall_from and fall_to, the window in uV above 1.45 V,
 * and fall_steps. A trip that ends on an edge of a window narrower than 1.45 V to 1.75 V lies
 * outside it, and is searched again over that range in 16 steps (4.6 uV).
+* Optional: fall_source, the source stepped (VSWEEP), fall_at27 = 1 to solve each point at
+* 27 C instead of the corner temperature, and fall_name, the name written (fall_v).
 * TEST high holds the hysteresis switch open. Each operating point is solved afresh from its
 * own initial guess, because the sign-off's ngspice runs in HSPICE compatibility mode.
 .control
@@ -11,6 +13,18 @@
 destroy all
 alterparam test = 1
 reset
+set source = VSWEEP
+if $?fall_source
+  set source = $fall_source
+end
+set at27 = 0
+if $?fall_at27
+  set at27 = $fall_at27
+end
+set name = fall_v
+if $?fall_name
+  set name = $fall_name
+end
 set low = $fall_from
 set high = $fall_to
 let steps = $fall_steps
@@ -31,8 +45,12 @@ repeat 2
       let step = step + 1
       let middle = floor(($low + $high)/2)
       set middle = "$&middle"
-      alter VSWEEP dc = 1.45+$middle*1e-6
-      op
+      alter $source dc = 1.45+$middle*1e-6
+      if $at27 eq 1
+        dc temp 27 27 1
+      else
+        op
+      end
       if v(cmp) > 0.5*v(vdd)
         set high = $middle
       else
@@ -58,6 +76,6 @@ repeat 2
   end
 end
 let fall_v = 1.45 + ($low + $high)*0.5e-6
-echo "fall_v $&fall_v" > static.txt
+echo "$name $&fall_v" >> static.txt
 alterparam test = 0
 .endc

@@ -46,7 +46,7 @@ let fine_t = ramp_time*fine_v/supply
 alter @vsup[pwl] = [ 0 0 $&fine_t $&fine_v $&ramp_time $&supply ]
 alter @vstep[sin] = [ 0 1 100k $&fine_t ]
 tran 50n $&tstop 0 20u
-wrdata tran.txt v(vdd) v(rst_n)
+wrdata tran.txt v(vdd) v(rst_n) v(cmp)
 
 * RUN TIME, FOR THE LOG
 rusage

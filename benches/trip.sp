@@ -85,59 +85,19 @@ let rise_rate = 20
 
 .control
 * UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
+* In 11 steps (7.8 uV) over the window found above, each point at 27 C.
 alterparam b4 = 1
 alterparam b3 = 0
 alterparam b2 = 0
 alterparam b1 = 0
 alterparam b0 = 0
-alterparam test = 1
-reset
-destroy all
-* In 11 steps (7.8 uV); a trip on an edge of the window lies outside it, and the search runs
-* again from 1.45 V to 1.75 V in 16 steps (4.6 uV).
-set low = $untrimmed_from
-set high = $untrimmed_to
-let steps = 11
-set window = 1
-* The passes end on their condition, because a break inside an if can leave more than its loop.
-set found = 0
-repeat 2
-  if $found eq 0
-    set from = $low
-    set to = $high
-    let step = 0
-    while step < steps
-      let step = step + 1
-      let middle = floor(($low + $high)/2)
-      set middle = "$&middle"
-      alter VSUP dc = 1.45+$middle*1e-6
-      dc temp 27 27 1
-      if v(cmp) > 0.5*v(vdd)
-        set high = $middle
-      else
-        set low = $middle
-      end
-      destroy all
-    end
-    set found = 1
-    if $window eq 1
-      if $low eq $from
-        set found = 0
-      end
-      if $high eq $to
-        set found = 0
-      end
-    end
-    if $found eq 0
-      set window = 0
-      set low = 0
-      set high = 300000
-      let steps = 16
-    end
-  end
-end
-let untrimmed_v = 1.45 + ($low + $high)*0.5e-6
-echo "untrimmed_v $&untrimmed_v" >> static.txt
+set fall_from = $untrimmed_from
+set fall_to = $untrimmed_to
+set fall_steps = 11
+set fall_source = VSUP
+set fall_at27 = 1
+set fall_name = untrimmed_v
 .endc
+.include $ROOT/benches/fall_trip.spice
 
 .end
