@@ -23,22 +23,28 @@ tables: $(TABLES)
 $(TABLES) &: gmid/sweep.py gmid/kit.py | $(REQUIREMENTS)
 	$(PYTHON) gmid/sweep.py --jobs $(JOBS)
 
+# JOBS SIDE BY SIDE
+# $(call side_by_side,NAMES,COMMAND,ALLOWED) runs COMMAND, which reads $$name, for every NAME, each into its
+# own log, and prints the logs in order once all have ended. Any exit but 0, or NAME-CODE
+# listed in ALLOWED, fails the target.
+define side_by_side
+	@mkdir -p build/log; \
+	for name in $(1); do \
+	  ($(2) > build/log/$$name.txt 2>&1; echo $$? > build/log/$$name.status) & \
+	done; wait; status=0; \
+	for name in $(1); do \
+	  echo "== $$name"; cat build/log/$$name.txt; \
+	  code=$$(cat build/log/$$name.status); \
+	  case " $(3) " in *" $$name-$$code "*) ;; *) [ $$code -eq 0 ] || status=1;; esac; \
+	done; exit $$status
+endef
+
 # SIZING SCRIPTS AND THE COMPARATOR'S SIZING REPORT
-# They run side by side, each into its own log, which is printed in order once all have ended.
 # size_divider.py exits with 3 when it misses its settling goal, which signoff/pending lists.
 SIZERS = size_comparator size_divider size_bias size_timer size_buffer comparator_report
 
 size: tables
-	@mkdir -p build/log; \
-	for script in $(SIZERS); do \
-	  ($(PYTHON) gmid/$$script.py > build/log/$$script.txt 2>&1; \
-	   echo $$? > build/log/$$script.status) & \
-	done; wait; status=0; \
-	for script in $(SIZERS); do \
-	  echo "$(PYTHON) gmid/$$script.py"; cat build/log/$$script.txt; \
-	  code=$$(cat build/log/$$script.status); \
-	  if [ $$code -ne 0 ] && ! [ $$script-$$code = size_divider-3 ]; then status=1; fi; \
-	done; exit $$status
+	$(call side_by_side,$(SIZERS),$(PYTHON) gmid/$$name.py,size_divider-3)
 
 # DRAWN CELLS
 layout: | $(REQUIREMENTS)
@@ -50,20 +56,8 @@ tt: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS); done
 
 # SIGN-OFF OF EVERY CONFIGURATION, AND TESTS
-# The drawn cells' configurations run beside the top one, each into its own log, which is
-# printed once the top one has ended; any configuration that fails fails the target.
-CELL_CONFIGS = $(filter-out $(CONFIG),$(CONFIGS))
-
 signoff: size layout
-	@mkdir -p build/log; pids=""; \
-	for config in $(CELL_CONFIGS); do \
-	  signoff run $$config -j $(JOBS) > build/log/$$(basename $$config .toml).txt 2>&1 & \
-	  pids="$$pids $$!"; \
-	done; status=0; \
-	signoff run $(CONFIG) -j $(JOBS) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CELL_CONFIGS); do cat build/log/$$(basename $$config .toml).txt; done; \
-	exit $$status
+	$(call side_by_side,$(notdir $(CONFIGS:.toml=)),signoff run signoff/$$name.toml -j $(JOBS))
 
 check: | $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
