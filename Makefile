@@ -2,11 +2,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/wadrail.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = trip trim delay dip ramp idd startup loop cycle
+BENCHES = trip trim delay dip ramp idd startup loop cycle model testmode
 TABLES = $(foreach device,nfet pfet,$(foreach corner,tt ss_cold ff_hot,build/gmid/$(device)_$(corner).npz))
 REQUIREMENTS = build/requirements.stamp
 
-.PHONY: all requirements tables size layout tt signoff check plots clean
+.PHONY: all requirements tables size layout tt logic flow signoff check plots clean
 
 all: size
 
@@ -54,6 +54,14 @@ layout: | $(REQUIREMENTS)
 # EVERY BENCH AT THE TYPICAL CORNER
 tt: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS); done
+
+# TRIM CONTROLLER ALONE: ITS TWO BENCHES, AND THE FLOW INTO build/flow
+logic:
+	signoff sim $(CONFIG) ctrl
+	signoff sim $(CONFIG) ctrlreset
+
+flow:
+	$(PYTHON) flow/run.py
 
 # SIGN-OFF OF EVERY CONFIGURATION, AND TESTS
 signoff: size layout

@@ -60,6 +60,8 @@ def count_violations(logs):
 
 
 def main():
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set; it names the flow folder of OpenROAD-flow-scripts")
     work = work_folder()
     if work.exists():
         shutil.rmtree(work)
