@@ -6,8 +6,9 @@ import subprocess
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LIBRARY = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-CAP_PARAMETERS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "continuous"
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+LIBRARY = COMBINED / "sky130.lib.spice"
+CAP_PARAMETERS = COMBINED / "continuous"
 
 # name: (process section, temperature in C, supply in V), as in signoff/corners.limits.toml
 CORNERS = {
@@ -15,6 +16,11 @@ CORNERS = {
     "ss_cold": ("ss", -40.0, 1.62),
     "ff_hot": ("ff", 85.0, 1.98),
 }
+
+# The sign-off pairs each process with its resistor and capacitor corner, which .lib does not.
+RESCAP = {"tt": ("nom", "typical"), "ss_cold": ("high", "high"), "ff_hot": ("low", "low")}
+
+DIFFUSION = 0.29  # source and drain length of a single-finger device, um
 
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
@@ -29,6 +35,29 @@ def header(corner):
     if not LIBRARY.is_file():
         raise FileNotFoundError(f"kit library not found: {LIBRARY}")
     return f".lib {LIBRARY} {process}\n.temp {temp:g}\n"
+
+
+def corner_header(corner, mismatch=False, seed=1):
+    """The corner's files as the sign-off reads them, with the kit's mismatch draws when asked."""
+    process, temp, _ = CORNERS[corner]
+    res, rescap = RESCAP[corner]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{res}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    # vth0 draws per instance, as in the sign-off's samples
+    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {COMBINED / name}" for name in files]
+    lines += [f".option seed={seed} method=gear", f".temp {temp:g}"]
+    return "\n".join(lines)
+
+
+def junctions(width):
+    """Drain or source area and perimeter of a single-finger device."""
+    return round(width * DIFFUSION, 4), round(2 * (width + DIFFUSION), 4)
 
 
 def run_ngspice(deck_text, folder):

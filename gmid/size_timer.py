@@ -21,11 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TIMER = ROOT / "spice" / "wadrail_timer.spice"
 BIAS = ROOT / "spice" / "wadrail_bias.spice"
 WORK = ROOT / "build" / "gmid" / "runs" / "timer"
-COMBINED = kit.PDK_ROOT / "sky130A" / "libs.tech" / "combined"
-
-# CORNER FILES
-# The sign-off pairs each process with its resistor and capacitor corner, which .lib does not.
-RESCAP = {"tt": ("nom", "typical"), "ss_cold": ("high", "high"), "ff_hot": ("low", "low")}
 
 # GOALS
 DELAY_MIN, DELAY_MAX = 50e-6, 200e-6
@@ -86,25 +81,8 @@ def design():
 
 # NGSPICE
 
-def header(corner, mismatch=False, seed=SEED):
-    process, temp, _ = kit.CORNERS[corner]
-    res, rescap = RESCAP[corner]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{res}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    # the same switches as the sign-off's samples: vth0 draws per instance, fixed seed
-    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {COMBINED / name}" for name in files]
-    lines += [f".option seed={seed} method=gear", f".temp {temp:g}"]
-    return "\n".join(lines)
-
-
 def simulate(name, body, control, corner, mismatch=False, seed=SEED):
-    deck = "\n".join([f"timer {name}", header(corner, mismatch, seed), body, ".control",
+    deck = "\n".join([f"timer {name}", kit.corner_header(corner, mismatch, seed), body, ".control",
                       "set num_threads=1", *control, ".endc", ".end", ""])
     log = kit.run_ngspice(deck, WORK / name)
     return {key: float(value) for key, value in re.findall(r"^(\S+)\s+=\s+([-+0-9.e]+)\s*$", log, re.M)}
@@ -112,9 +90,9 @@ def simulate(name, body, control, corner, mismatch=False, seed=SEED):
 
 def mos(name, drain, gate, source, device, width, length):
     bulk = "0" if device == "nfet" else "VDD"
-    area, perimeter = 0.29 * width, 2 * width + 0.58
+    area, perimeter = kit.junctions(width)
     return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{device}_01v8 W={width:g} L={length:g} "
-            f"nf=1 ad={area:.3f} as={area:.3f} pd={perimeter:.3f} ps={perimeter:.3f}")
+            f"nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
 
 
 def parallel(jobs):

@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from gmid import kit  # noqa: E402
 from gmid import size_divider as sizing  # noqa: E402
 
 DIVIDER = ROOT / "spice" / "wadrail_divider.spice"
@@ -15,8 +16,7 @@ RES = "sky130_fd_pr__res_high_po"
 
 
 def mos(name, drain, gate, source, body, model, width, length, comment=None):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
+    area, perimeter = kit.junctions(width)
     line = (f"{name} {drain} {gate} {source} {body} {model} W={width:g} L={length:g} nf=1 "
             f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     return f"{line} $ {comment}" if comment else line
