@@ -74,8 +74,38 @@ alterparam main = 0
 set fall_from = 125000
 set fall_to = 175000
 set fall_steps = 13
+set fall_name = static_v
 .endc
 .include $ROOT/benches/fall_trip.spice
+
+* FALLING TRIP IN NORMAL USE
+* The operating points above hold TEST high, which opens the hysteresis switch. In normal use
+* the monitor falls from its released state with TEST low, so that trip is checked too: from
+* 1.70 V, above any rising trip that the rows accept, the supply falls to 2 mV below fall_v and
+* holds there for 330 us, in which CMP must fall. If it does not, the supply ramps on at
+* 20 mV/ms to 1.45 V, and the falling trip is where CMP falls on that ramp.
+.control
+alterparam main = 0
+alterparam test = 0
+reset
+let check = fall_v - 2m
+alter @vsweep[pwl] = [ 0 1.70 20u 1.70 70u $&check 400u $&check 8.75m 1.45 ]
+stop when v(cmp) < 0.2
+tran 2u 8.8m 0 2u
+delete all
+wrdata fall.txt v(cmp) v(vdd)
+let half = v(cmp) - 0.5*v(vdd)
+meas tran fall_at when half=0 fall=last
+meas tran fall_level find v(vdd) at=fall_at
+set fall_at = "$&fall_at"
+set fall_level = "$&fall_level"
+destroy all
+if $fall_at gt 400e-6
+  let fall_v = $fall_level
+  echo "normal use: CMP held high at fall_v - 2 mV; falling trip on the ramp $fall_level"
+end
+echo "fall_v $&fall_v" >> static.txt
+.endc
 
 * TRIMMED RISING TRIP, ON A RAMP OF 20 MV/MS
 .control

@@ -124,6 +124,40 @@ def low_supply(runs):
     runs.finish(figure, "low_supply.png")
 
 
+def model_runs(runs, corner):
+    return runs.matching("model", rf"{corner}(_sample_\d+)?")
+
+
+def trip_temperature(runs):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner in CORNERS:
+        for index, folder in enumerate(model_runs(runs, corner)):
+            table = measure.read_table(folder / "model_trip_temperature.txt")
+            axis.plot(measure.column(table, "temp_c"), measure.column(table, "fall_v"), "-",
+                      color=COLOURS[corner], linewidth=0.8, label=corner if index == 0 else None)
+    axis.axhspan(1.585, 1.615, color="0.93", label="trimmed trip window")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("falling trip (V)")
+    axis.set_ylim(1.580, 1.620)
+    axis.set_title("Trimmed falling trip against temperature, trimmed at 27 C (model)", fontsize=8)
+    axis.legend(fontsize=7, loc="upper left")
+    runs.finish(figure, "trip_temperature.png")
+
+
+def noise(runs):
+    table = measure.read_table(model_runs(runs, "tt")[0] / "model_noise_density.txt")
+    frequency = measure.column(table, "frequency_hz")
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for name, label in (("comparator_v_rthz", "comparator, at its input"), ("tap_v_rthz", "divider, at TAP"),
+                        ("supply_v_rthz", "trip, referred to VDD")):
+        axis.loglog(frequency, measure.column(table, name) * 1e9, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise density (nV/rtHz)")
+    axis.set_title("Noise densities at the balance point, tt (model bench)", fontsize=8)
+    axis.legend(fontsize=7, loc="upper right")
+    runs.finish(figure, "noise.png")
+
+
 def waveform(runs, bench, name, title, scale=1e6, unit="us"):
     table = measure.read_table(runs.one(*bench) / "tran.txt")
     time = measure.column(table, "time") * scale
@@ -145,6 +179,8 @@ def main():
     trim_curve(runs)
     release_delay(runs)
     low_supply(runs)
+    trip_temperature(runs)
+    noise(runs)
     waveform(runs, ("ramp", "tt_tramp_1e-05_vdd_1.7"), "ramp_tt.png",
              "Power-up on a 10 us ramp to 1.7 V, tt (ramp bench)")
     waveform(runs, ("cycle", "tt"), "cycle_tt.png",
