@@ -6,12 +6,14 @@ RST_N while the supply is below a trimmed threshold. A resistor divider with a 5
 compares a fraction of VDD with an external 0.9 V reference in a hysteretic comparator. A
 current-starved timer delays the release of reset and rejects short dips, and a self-biased
 reference feeds both. A flag from the reference (BIAS_OK) holds reset whenever the supply
-is too low for the reference to run.
+is too low for the reference to run. The trim controller wadrail_trim, a small block of
+logic on the same supply, finds the trim code on a production tester and passes the code
+from its pins in normal use.
 
 Pins
 ----
 
-.. list-table::
+.. list-table:: Monitor
    :header-rows: 1
 
    * - Pin
@@ -34,7 +36,45 @@ Pins
      - reset, low while the supply is bad or the release delay runs; drives 1 pF
    * - CMP
      - output
-     - comparator decision, high when the supply is above the trip
+     - comparator decision, high when the supply is above the trip; valid only above the
+       bias start (see below)
+
+.. list-table:: Trim controller wadrail_trim
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - TCK
+     - input
+     - test clock, up to 10 MHz; it need not run in normal use
+   * - TRST_N
+     - input
+     - asynchronous reset, active low; the controller's only reset
+   * - TEST_EN
+     - input
+     - high runs the trim search; low passes PIN_TRIM to TRIM
+   * - CMP
+     - input
+     - the monitor's CMP, synchronised in two flip-flops
+   * - PIN_TRIM[4:0]
+     - input
+     - trim code in normal use, from fuses or pins
+   * - TRIM[4:0], TEST
+     - output
+     - to the monitor's TRIM4 to TRIM0 and TEST
+   * - SDO
+     - output
+     - code found, MSB first, one bit a TCK cycle
+   * - DONE
+     - output
+     - high from the end of the search until TEST_EN falls
+
+The controller's reset is TRST_N and never RST_N, because RST_N toggles while the search
+moves the trip across the forced supply. TEST_EN and the release of TRST_N must change
+within 20 ns after a rising TCK edge, and SDO and DONE change at most 20 ns after a rising
+edge (the flow's constraints, timed with a 5% derate at the slow and fast corners of the
+standard cells).
 
 Operation
 ---------
@@ -47,10 +87,16 @@ discharge time leaves the capacitor above the lower threshold of the Schmitt tri
 1 us dip to 1.45 V gives no reset. Once reset has asserted, the capacitor is cleared to 0 V,
 so every release takes the full delay.
 
-Below about 1.2 V (1.3 V at ss_cold) the reference stops. BIAS_OK then falls without any bias
-of its own, clears the capacitor and holds RST_N low. On a return from a deep sag BIAS_OK
-stays low for a few microseconds, so the capacitor is cleared at full supply before the timer
-starts.
+Below about 1.0 V at tt (1.2 to 1.3 V at ss_cold) the reference stops. BIAS_OK then falls
+without any bias of its own, clears the capacitor and holds RST_N low. On a return from a
+deep sag BIAS_OK stays low for a few microseconds, so the capacitor is cleared at full supply
+before the timer starts.
+
+Below the bias start the comparator's output stage has no current, and CMP follows VDD from
+about 0.5 V until the bias starts (near 1.0 V at tt on a 1 ms ramp), then falls and stays low
+until the supply passes the rising trip. CMP is therefore not a valid supply flag below the
+bias start. RST_N stays within 0.3 mV of VSS from 0.3 V up to the rising trip at every corner,
+because BIAS_OK gates the comparator's decision before the timer (ramp bench, figure below).
 
 Power-up must pass the rising trip. At the lowest corner supply of 1.62 V the monitor can
 stay in reset if it was powered up only to that level, because the rising trip of a trimmed
@@ -59,21 +105,68 @@ part may lie up to 60 mV above its falling trip.
 Trim
 ----
 
-The falling trip is VREF/k(code). Codes 15 and 16 sit on 1.600 V at tt and 27 C, and each
-code moves the trip by 3.0 mV. The code is found at 27 C with the supply forced to 1.600 V
-and TEST high, by a successive-approximation search that keeps each bit when CMP is high,
-and is then held on the TRIM pins across temperature.
+The falling trip is (VREF + V_os)/k(code), where k is the divider's ratio at the selected tap
+and V_os the comparator's offset. Codes 15 and 16 sit on 1.600 V at tt and 27 C, and each code
+moves the trip by 3.0 mV. The rising trip is (VREF + V_os)/k_h, where k_h is the ratio with
+R_h shorted while GOOD is low, and lies about 45 mV above the falling trip.
+
+The code is found at 27 C with the supply forced to 1.600 V. Each of five steps, from the MSB,
+sets its bit, waits 256 TCK cycles (25.6 us at 10 MHz) and keeps the bit when CMP is high.
+The wait covers the comparator's slow decision near balance, where its output moves by only
+a few nA into about 10 fF. TEST is high for the whole search, which opens the hysteresis switch,
+so every step compares against the falling-trip ratio.
+
+Test-mode sequence
+~~~~~~~~~~~~~~~~~~
+
+A production tester runs the search as follows.
+
+1. Force VDD to 1.600 V at 27 C, with VREF at 0.9 V. Reset need not be released.
+2. Hold TRST_N low for at least one TCK cycle with TEST_EN low, then release it.
+3. Run TCK at up to 10 MHz and raise TEST_EN. The first rising edge of TCK with TEST_EN high
+   starts the search and raises TEST.
+4. DONE rises with the 1281st rising edge, when TEST falls and TRIM holds the code found.
+   SDO gives bit 4 from that edge and bits 3 to 0 from the next four, and then stays low.
+   Sample SDO on the falling edges.
+5. Program the code into the fuses or pins that drive PIN_TRIM, and drop TEST_EN. TRIM then
+   follows PIN_TRIM with no clock.
+
+The search takes 1285 TCK cycles, 128.5 us at 10 MHz. A new search needs at least one rising
+TCK edge while TEST_EN is low. The test-mode bench runs this sequence on the whole transistor
+monitor with the controller co-simulated in ngspice (d_cosim and Icarus Verilog), and measures
+the falling trip with the code read from SDO (row test_mode).
+
+Trip model
+----------
+
+The Python model in model/ computes the trip from block simulations of the same corner and
+mismatch sample: the divider's resistances from one operating point, with R_h and its switch,
+the comparator's offset at 27 C and at the corner temperature with its own bias block, and
+the noise densities of both. It repeats the trim search at 27 C and 1.600 V bit by bit and
+gives the falling and rising trips, the untrimmed spread and the trip noise. The model bench
+compares its trimmed falling trip with a transistor trim and falling trip on the same draw
+(row model_trip).
+
+The trip noise is the comparator's input noise and the string's thermal noise at TAP, shaped
+by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise
+counts as drift. The comparator's noise bandwidth is 2 to 43 Hz, so its flicker noise
+dominates, and the six-sigma trip noise is 0.12 to 0.22 mV against the 1.2 mV that the
+error budget allows (``signoff sim signoff/wadrail.toml model`` at each corner with 5
+samples). ngspice's devices are silent in transient, so these figures are an estimate from
+``.noise``.
 
 Characteristics
 ---------------
 
-Every figure is from the CI run of ``.ci/run`` on a clean clone of commit 6eadf12 (``signoff run
-signoff/wadrail.toml``, with the comparator and the divider extracted from their layouts),
-except where ``signoff sim`` is named. Trip rows give the range over 10 mismatch samples. The
-release delay is the range over both ramps and both supply ends, with 10 samples at tt in the
-CI run and, from ``signoff sim`` of the ramp bench, 10 samples at each supply end at ss_cold
-and at ff_hot. The README carries the same table with the limits of the specification, and
-names those runs.
+.. include:: results.rst
+
+The comparator and the divider are simulated from their extracted layouts, and the other
+blocks from their schematics with estimated wire loads. The locked release_delay row samples
+mismatch at tt alone. At ss_cold and ff_hot, ``signoff sim signoff/wadrail.toml ramp --corner
+CORNER --at vdd=V`` with 10 samples and both ramps gave 124.0 to 147.3 us (ss_cold, 1.7 V),
+134.7 to 164.3 us (ss_cold, 1.98 V), 66.8 to 74.8 us (ff_hot, 1.7 V) and 72.4 to 89.3 us
+(ff_hot, 1.98 V). The idle current is judged at tt, and ``signoff sim`` of the idd bench gave
+0.72 uA at ss_cold and 1.07 uA at ff_hot. The drawn cells' own rows are:
 
 .. list-table::
    :header-rows: 1
@@ -82,39 +175,7 @@ names those runs.
      - tt
      - ss_cold
      - ff_hot
-   * - falling trip after trim, 10 mismatch samples (V)
-     - 1.5977 to 1.5999
-     - 1.5980 to 1.6004
-     - 1.5974 to 1.5997
-   * - hysteresis (mV)
-     - 44.82 to 45.62
-     - 44.98 to 45.86
-     - 44.56 to 45.45
-   * - trim range and largest step (mV)
-     - 93.01, 3.02
-     - 94.54, 3.07
-     - 91.49, 2.98
-   * - trip delay, step to 100 mV below the trip (us)
-     - 9.54
-     - 10.91
-     - 8.32
-   * - release delay, 10 us and 1 ms ramps to 1.7 V and 1.98 V (us)
-     - 87.5 to 116.1
-     - 124.0 to 164.3 (``signoff sim``)
-     - 66.8 to 89.3 (``signoff sim``)
-   * - lowest RST_N/VDD in a 1 us dip to 1.45 V
-     - 0.953
-     - 0.955
-     - 0.955
-   * - supply current, released (uA)
-     - 0.81
-     - 0.72 (``signoff sim``)
-     - 1.07 (``signoff sim``)
-   * - reference current (nA)
-     - 40.1
-     - 29.1
-     - 52.8
-   * - systematic comparator offset, drawn cell (mV)
+   * - systematic comparator offset, drawn cell, at 1.45, 1.6 and 1.98 V (mV)
      - -0.003 to 0.012
      - -0.013 to 0.008
      - 0.002 to 0.017
@@ -126,18 +187,36 @@ names those runs.
 The crossings of process, temperature, supply and passives are recorded in
 doc/crossings.rst.
 
-.. figure:: trim_tt.png
+.. figure:: trim.png
 
-   Falling trip against trim code at tt and 27 C (trim bench).
+   Falling trip against trim code at 27 C (trim bench).
+
+.. figure:: trip_temperature.png
+
+   Trimmed falling trip against temperature, model with its inputs from the block
+   simulations of the model bench, at each corner.
+
+.. figure:: release_delay.png
+
+   Release delay over corners and supply ends (ramp bench).
 
 .. figure:: ramp_tt.png
 
    Power-up on a 10 us ramp to 1.7 V at tt (ramp bench).
 
+.. figure:: low_supply.png
+
+   CMP and RST_N on a 1 ms power-up ramp, below and above the bias start (ramp bench).
+
 .. figure:: cycle_tt.png
 
    Power-up, brown-out to 1.50 V, sags to 1.0 V and 0.5 V, a 1 ms ramp to 0 V and a second
    power-up at tt (cycle bench).
+
+.. figure:: noise.png
+
+   Noise densities at the comparator's input and at TAP, and the trip noise referred to the
+   supply (model bench).
 
 .. figure:: comparator_layout.png
 
@@ -150,8 +229,35 @@ doc/crossings.rst.
    inside a ring of dummy units, the graded tap segments and the row of 32 tap switches
    (layout/divider.py).
 
-The curves are generated by doc/plots.py from the runs that ``make tt`` leaves in
-build/signoff, and the layout plots by the layout scripts (``make plots``).
+The curves are generated by doc/plots.py and the table by doc/results.py, from the run
+folders of ``signoff run signoff/wadrail.toml`` that they name, and the layout plots by the
+layout scripts (``make plots``).
+
+Comparator sizing
+-----------------
+
+The comparator is the symmetric cascoded OTA of the gm/ID methodology (Silveira, Flandre
+and Jespers, "A gm/ID Based Methodology for the Design of CMOS Analog Circuits and Its
+Application to the Synthesis of a Silicon-on-Insulator Micropower OTA", Section III), with
+a mirror gain B of 2. Each group below was sized at tt from its current and gm/ID, using
+the gm/ID tables that our sweeps of nfet_01v8 and pfet_01v8 build, as in Tables II and III of
+that paper. The square-law column sizes the same current and gm/ID by Vov = 2/(gm/ID) and
+ID = k'/2 (W/L) Vov², with k' fitted to the tables at 0.4 V of overdrive and Cox from the
+gate capacitance in triode. The simulated column is an operating point of the drawn sizes
+in ngspice at 1.6 V with 40 nA of bias.
+
+.. include:: comparator_sizing.rst
+
+In moderate and weak inversion the square law misjudges the device sizes by one to two
+orders of magnitude: the widths it gives carry the current at a gm/ID of only 14 to 18, and
+its fT is 20 to 100 times too high. The tables' widths are within 30% of the drawn ones,
+and their gm and fT within a few percent of the simulation, except for the NMOS cascodes,
+which are drawn wider than the tables ask. The delay predictions count the gate capacitance
+on the load node and an output node of 10 fF. The simulated delay is about twice the tables'
+prediction, because the drain junctions of the 54 um loads and the input pair, which the
+tables do not hold, add to the gate capacitance on that node. The square law comes closer
+only because it overstates the gate capacitance by a factor of two. The table is generated
+by gmid/comparator_report.py.
 
 Limitations
 -----------
@@ -159,9 +265,9 @@ Limitations
 - The comparator and the divider are drawn and extracted. The trim decoder, the bias, the
   timer and the buffer are schematics, and the routes between blocks carry estimated wire
   loads, except TAP and VREF, whose route between the two drawn cells is not estimated.
-- The trim controller, its test mode and the Python model of trip error are not built yet.
-- Below 1.0 V RST_N is not held to the limit of 0.1·VDD. After a fast sag from 1.8 V to 0.5 V
+- Below 1.0 V RST_N is not held to the limit of 0.1·VDD after a fast sag. From 1.8 V to 0.5 V
   it stays near 0.66 V for about 60 us, held by the 1 pF load, before it falls (cycle bench
   at tt). On the return reset is asserted and the release takes the full delay.
-- Mismatch is sampled by the trip bench and, for the release delay, by the ramp bench. The
-  other rows are nominal.
+- Mismatch is sampled by the trip, model and ramp benches. The other rows are nominal.
+- The trim controller's flow is timed with the standard cells' slow (1.60 V, 100 C) and fast
+  (1.95 V, -40 C) libraries, the nearest that the PDK gives to the monitored domain's ends.

@@ -152,6 +152,61 @@ Divider
   of the VSS lane, so half of the lane's mcon lay off li. The ties now run 0.085 um past the
   centre line.
 
+Trim controller and test mode
+-----------------------------
+
+- **A reset that never came.** The controller's flip-flops reset on the falling edge of
+  TRST_N. The first testbench declared TRST_N as 0 at time zero, so that edge never came and
+  every output stayed unknown. The benches now drive TRST_N low from an initial block.
+- **A new search needs TCK while TEST_EN is low.** The controller returns to idle on a TCK
+  edge with TEST_EN low. With TCK stopped through that time, DONE stays high and no new search
+  starts when TEST_EN rises again. TEST_EN is a test pin driven in step with TCK, so we keep
+  the synchronous behaviour and state the rule in the datasheet, rather than add a second
+  asynchronous clear beside TRST_N.
+- **A clock in the deck.** The first test-mode bench made TCK with a PULSE source through a
+  threshold. Every edge forced time points on the whole monitor, about 0.38 s a cycle and 8
+  minutes for the 1285 cycles of a search, and a run timed out at 10 minutes. A clock made by
+  XSPICE's d_osc still cost 0.18 s a cycle. TCK is now made inside the co-simulated Verilog
+  top, beside a tester model that reads SDO and applies the code.
+- **Time reversal in d_cosim.** d_cosim cannot take back a time step, and with the clock
+  inside Verilog an output that changed between two time points stopped the run with "time
+  reversal in Icarus Shim VPI". The controller's outputs now reach the pins 500 ns after the
+  edge that makes them, and a source places a breakpoint every 500 ns during the search. The
+  comparator therefore has 25.1 us of each 25.6 us step.
+- **A hung co-simulation.** When the compile left no .vvp file, d_cosim waited at 0% CPU in
+  two of three runs. The deck now checks for the file and quits with an error.
+- **A glitch on TRST_N at power-up.** At ss_cold the threshold read TRST_N high for 1 ns at
+  t = 0, where VDD/2 is 0 V, and TCK started 10 us early. The tester model now starts TCK
+  only when TRST_N is still high 10 us after it rose.
+- **Reading the trip on a ramp.** Near balance the comparator is slow, so a falling ramp reads
+  the trip low: by 0.62, 0.32 and 0.21 mV at 5, 1 and 0.25 V/s (tt, code 15, TEST low,
+  scratch decks of the test-mode bench). The test-mode bench falls at 1 V/s through 1.601 V to
+  1.596 V, where a correct search puts the trip, and at 20 V/s elsewhere.
+
+Model
+-----
+
+- **Mismatch draws differ between decks.** A deck of the divider alone and the deck of the
+  trip core drew different mismatch from the same seed, and gave k = 0.561203 against
+  0.561877 at one sample. The model's block simulations therefore run on the same four
+  instances as the transistor trip, in the same order, so that every result carries the same
+  draw.
+- **.noise without data.** ``.noise`` failed with "no data saved" when a ``save`` line was
+  present, and without an AC value on its input source it reported "Too many iterations".
+  The noise decks save nothing and put ``ac 1`` on the input.
+- **The supply resistor in the noise analysis.** Through the benches' 10 ohm supply
+  resistor, the comparator's crowbar current moved VDD, and TAP read 0.09 V/rtHz at 1 Hz.
+  The model bench drives VDD directly, which also refers every trip to the VDD pin.
+- **Slow operating points.** Every operating point of the trip core started gmin stepping,
+  2.5 to 5 s each. Nodesets from a first operating point cut the later ones to 0.1 to 0.8 s.
+  Nodesets of the decoder and divider slowed the trim search (99 s against 27 s), because
+  they name the wrong code for most of its points, so only the comparator's and the bias
+  block's nodes are set.
+- **A recovered gmin stepping read as a failure.** At ff_hot, sample 5, "Dynamic gmin
+  stepping failed" was followed by a successful true gmin stepping, and the bench's filter
+  flagged it. Only a failed source stepping and the fall-back to a transient operating point
+  now count as failures.
+
 Benches
 -------
 
@@ -246,6 +301,18 @@ Benches
   mismatch samples the trimmed trips match the CI run of the old bench to 10 uV, the
   untrimmed ones to 20 uV and the hysteresis to 50 uV, and a run takes 125 to 210 s with
   ten runs sharing eight cores (``signoff sim signoff/wadrail.toml trip --corner ss_cold``).
+- **A falling trip that TEST defined.** The trip bench found the falling trip by operating
+  points with TEST high, which holds the hysteresis switch open, so that every point has one
+  solution. That reading relies on the path from TEST to the switch. With the planted fault
+  in which the switch's gate ignores TEST, the operating points landed anywhere between the
+  falling and the rising trip, and the bisection read 1.5997 V and 1.5975 V at tt, samples 1
+  and 2, although the monitor trips at 1.5579 V and 1.5557 V in normal use. After the
+  bisection, the bench now lets the supply fall from 1.70 V with TEST low to 2 mV below the
+  trip that it found, and CMP must fall there within 330 us. On the correct circuit it falls
+  about 25 us after the supply arrives, and the figures are unchanged. Where CMP holds, the
+  supply ramps on at 20 mV/ms and the trip is read on the ramp (``signoff sim
+  signoff/wadrail.toml trip --corner tt --samples 2``, in the project and in a copy with the
+  fault). A ramp alone is no static measurement: at 20 mV/ms it read the trip 1.2 mV low.
 - **Cycle bench cost.** The cycle bench held every step under 0.1 us for 3.5 ms, about 400 s
   a run in CI. The delay and cycle benches need their falling trip only to place the step
   and the checks, so they bisect it over 300 mV in 9 steps (0.6 mV). The cycle's steps stay

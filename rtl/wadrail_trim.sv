@@ -49,13 +49,10 @@ module wadrail_trim (
       SDO      <= 1'b0;
       DONE     <= 1'b0;
     end else if (!TEST_EN) begin
-      state    <= IDLE;
-      cycle    <= '0;
-      position <= '0;
-      trial    <= '0;
-      shifter  <= '0;
-      SDO      <= 1'b0;
-      DONE     <= 1'b0;
+      // the search registers are loaded again on the way out of IDLE
+      state <= IDLE;
+      SDO   <= 1'b0;
+      DONE  <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
