@@ -71,10 +71,11 @@ Pins
      - high from the end of the search until TEST_EN falls
 
 The controller's reset is TRST_N and never RST_N, because RST_N toggles while the search
-moves the trip across the forced supply. TEST_EN and the release of TRST_N must change
-within 20 ns after a rising TCK edge, and SDO and DONE change at most 20 ns after a rising
-edge (the flow's constraints, timed with a 5% derate at the slow and fast corners of the
-standard cells).
+moves the trip across the forced supply. TEST_EN and the release of TRST_N must settle within
+20 ns after a rising TCK edge, and TRIM, TEST, SDO and DONE are valid 20 ns before the next
+rising edge at 10 MHz. These are the constraints with which the flow times the controller,
+with a 5% derate, at the slow and fast corners of the standard cells. CMP is asynchronous,
+and PIN_TRIM reaches TRIM through a multiplexer alone.
 
 Operation
 ---------
@@ -145,7 +146,9 @@ the comparator's offset at 27 C and at the corner temperature with its own bias 
 the noise densities of both. It repeats the trim search at 27 C and 1.600 V bit by bit and
 gives the falling and rising trips, the untrimmed spread and the trip noise. The model bench
 compares its trimmed falling trip with a transistor trim and falling trip on the same draw
-(row model_trip).
+(row model_trip). The transistor search starts in reset and each step starts from the state
+that the step before it left, as on a tester, and the falling trip is found in normal use
+from the released state.
 
 The trip noise is the comparator's input noise and the string's thermal noise at TAP, shaped
 by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise

@@ -188,9 +188,11 @@ Model
 
 - **Mismatch draws differ between decks.** A deck of the divider alone and the deck of the
   trip core drew different mismatch from the same seed, and gave k = 0.561203 against
-  0.561877 at one sample. The model's block simulations therefore run on the same four
-  instances as the transistor trip, in the same order, so that every result carries the same
-  draw.
+  0.561877 at one sample. The draw follows the subcircuit instances and their order alone. The
+  block simulations therefore run on a netlist that isolates the divider and the comparator
+  with links and forcing sources, and the transistor trim and trip on one that wires the same
+  four instances, in the same order, as the top level does. At tt, sample 1, TAP/VDD at
+  code 16 agrees between the two to 3e-9 and the comparator's bias current to 9e-9.
 - **.noise without data.** ``.noise`` failed with "no data saved" when a ``save`` line was
   present, and without an AC value on its input source it reported "Too many iterations".
   The noise decks save nothing and put ``ac 1`` on the input.
@@ -202,6 +204,20 @@ Model
   Nodesets of the decoder and divider slowed the trim search (99 s against 27 s), because
   they name the wrong code for most of its points, so only the comparator's and the bias
   block's nodes are set.
+- **Operating points with no memory.** A point that does not converge from its nodesets
+  starts gmin stepping, which forgets the state of the hysteresis loop. With the planted fault
+  that wires the R_h switch's gate to GOOD instead of TEST, the transistor search then landed in
+  the released state at tt and found the right code, so the fault was missed in 5 of 5
+  samples, and caught at ss_cold and ff_hot only. On a tester the search starts in reset and
+  each step starts from the state that the last one left. Each step now runs as its own
+  session, from every node of the previous step's solution except those that the code sets,
+  and the first from a reset solution at 1.600 V with the pins at code 31. The falling trip is
+  bisected in normal use, each point from the released state's loop nets, so that a point
+  below the trip falls to reset. The faulted search then ends at code 0 to 3, and model_trip
+  reads 38 to 43 mV in all 15 samples, while the correct circuit gives the same figures as
+  before at every sample (``signoff sim signoff/wadrail.toml model --corner C --samples 5``, in
+  the project and in a copy with the fault). A run costs 41 to 51 s, and about 60 s when the
+  window misses and the wide search runs.
 - **A recovered gmin stepping read as a failure.** At ff_hot, sample 5, "Dynamic gmin
   stepping failed" was followed by a successful true gmin stepping, and the bench's filter
   flagged it. Only a failed source stepping and the fall-back to a transient operating point
