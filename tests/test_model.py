@@ -231,6 +231,8 @@ def test_a_search_step_carries_every_node_that_its_code_leaves_alone():
 
 
 # SIMULATION OUTPUTS
+# tests/cases/model_tt holds the outputs of one run of the model bench at tt, sample 1
+# (signoff sim signoff/wadrail.toml model --corner tt), cut to the columns that the bench reads.
 
 def test_recorded_blocks_predict_the_recorded_transistor_trip(tmp_path):
     folder = tmp_path / "run"
