@@ -88,16 +88,18 @@ discharge time leaves the capacitor above the lower threshold of the Schmitt tri
 1 us dip to 1.45 V gives no reset. Once reset has asserted, the capacitor is cleared to 0 V,
 so every release takes the full delay.
 
-Below about 1.0 V at tt (1.2 to 1.3 V at ss_cold) the reference stops. BIAS_OK then falls
+Below about 1.2 V (1.3 V at ss_cold) the reference stops. BIAS_OK then falls
 without any bias of its own, clears the capacitor and holds RST_N low. On a return from a
 deep sag BIAS_OK stays low for a few microseconds, so the capacitor is cleared at full supply
 before the timer starts.
 
-Below the bias start the comparator's output stage has no current, and CMP follows VDD from
-about 0.5 V until the bias starts (near 1.0 V at tt on a 1 ms ramp), then falls and stays low
-until the supply passes the rising trip. CMP is therefore not a valid supply flag below the
-bias start. RST_N stays within 0.3 mV of VSS from 0.3 V up to the rising trip at every corner,
-because BIAS_OK gates the comparator's decision before the timer (ramp bench, figure below).
+Below the bias start the comparator's output stage has no current, and CMP can follow VDD. On
+a 1 ms ramp it stays high up to 1.0 V at tt, 1.15 V at ss_cold and 0.6 to 0.86 V at ff_hot,
+then falls and stays low until the supply passes the rising trip. On a 10 us ramp the bias
+starts later in the ramp, and CMP stays high up to 1.60 to 1.63 V. CMP is therefore not a
+valid supply flag until the bias has started. RST_N stays below 0.8 mV from 0.3 V up to the
+rising trip at every corner, on both ramps and at both supply ends, because BIAS_OK gates the
+comparator's decision ahead of the timer (ramp bench, figure below).
 
 Power-up must pass the rising trip. At the lowest corner supply of 1.62 V the monitor can
 stay in reset if it was powered up only to that level, because the rising trip of a trimmed
@@ -154,8 +156,8 @@ The trip noise is the comparator's input noise and the string's thermal noise at
 by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise
 counts as drift. The comparator's noise bandwidth is 2 to 43 Hz, so its flicker noise
 dominates, and the six-sigma trip noise is 0.12 to 0.22 mV against the 1.2 mV that the
-error budget allows (``signoff sim signoff/wadrail.toml model`` at each corner with 5
-samples). ngspice's devices are silent in transient, so these figures are an estimate from
+error budget allows (model bench in the sign-off run of the CI at commit 7e3cb0a, 5 samples
+at each corner). ngspice's devices are silent in transient, so these figures are an estimate from
 ``.noise``.
 
 Characteristics

@@ -336,3 +336,9 @@ Benches
   switches, through a 1 MHz sine source that is on inside the windows alone, and under 1 us
   elsewhere. At ss_cold the run took 144 s; the reset edges moved by at most 0.6 us from
   the CI run and no check failed (``signoff sim signoff/wadrail.toml cycle --corner ss_cold``).
+- **CI time with the faults.** ``.ci/run`` on a clean clone of 7e3cb0a took 44.4 minutes on
+  8 cores, 1115 s of them in the rows and 1355 s in the planted faults. signoff runs the four
+  faults side by side with two workers each, and keeps two even after the short ones end, so
+  the trip_fall fault's 30 runs of the trip bench (60 to 124 s each with the fault planted)
+  took 22.5 minutes on their own. Most of a trip run is its 29 operating points at about 3 s
+  each. signoff/pending lists the overrun as ci_time.

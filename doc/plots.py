@@ -135,10 +135,8 @@ def trip_temperature(runs):
             table = measure.read_table(folder / "model_trip_temperature.txt")
             axis.plot(measure.column(table, "temp_c"), measure.column(table, "fall_v"), "-",
                       color=COLOURS[corner], linewidth=0.8, label=corner if index == 0 else None)
-    axis.axhspan(1.585, 1.615, color="0.93", label="trimmed trip window")
     axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("falling trip (V)")
-    axis.set_ylim(1.580, 1.620)
+    axis.set_ylabel("falling trip (V), limits 1.585 to 1.615")
     axis.set_title("Trimmed falling trip against temperature, trimmed at 27 C (model)", fontsize=8)
     axis.legend(fontsize=7, loc="upper left")
     runs.finish(figure, "trip_temperature.png")
