@@ -38,8 +38,9 @@ PIN_TRIM4..0, TEST_EN, TCK, TRST_N --> [ wadrail_trim: CMP synchroniser, five SA
 The figures below come from `.ci/run` on a clean clone of commit 7e3cb0a, which ran `signoff
 run` on signoff/wadrail.toml with the comparator and the divider extracted from their layouts
 and the other blocks as schematics with estimated wire loads, and on the configurations of
-the two drawn cells. All three ended SIGNOFF PASS, and the run took 44.4 minutes on 8 cores. Each row gives the least, typical (tt) and greatest figure over the
-corners, supply ends and mismatch samples that the row names, and the number of runs. The
+the two drawn cells. All three ended SIGNOFF PASS, and the run took 44.4 minutes on 8
+cores. Each row gives the least, typical (tt) and greatest figure over the corners, supply
+ends and mismatch samples that the row names, and the number of runs. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V,
 85 C, low R and C). The model and the transistor trip are compared on the same mismatch
 draw. doc/results.py writes the same table into the datasheet.
