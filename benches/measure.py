@@ -23,14 +23,17 @@ class MeasureError(RuntimeError):
 
 # FILES
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+def read_table(path, least=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name.
+
+    A waveform needs two rows at least; an operating point has one.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds fewer than two rows")
+    if len(lines) < least + 1:
+        raise MeasureError(f"{path} holds fewer than {least} rows")
     names = [name.lower() for name in lines[0].split()]
     rows = []
     for number, line in enumerate(lines[1:], 2):

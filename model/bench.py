@@ -6,8 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import measure  # noqa: E402
 from model import trip  # noqa: E402
 
 TABLE_TEMPERATURES = (-40, 85, 25)  # start, stop and step of the comparator-alone sweep, C
@@ -278,27 +281,11 @@ def run(folder, name, text):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise BenchError(f"{path} holds no rows")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise BenchError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path} holds a value that is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """Columns of a wrdata file by name; an operating point gives one row."""
+    try:
+        return measure.read_table(path, least=1)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def column(table, name):
