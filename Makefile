@@ -24,9 +24,9 @@ $(TABLES) &: gmid/sweep.py gmid/kit.py | $(REQUIREMENTS)
 	$(PYTHON) gmid/sweep.py --jobs $(JOBS)
 
 # JOBS SIDE BY SIDE
-# $(call side_by_side,NAMES,COMMAND,ALLOWED) runs COMMAND, which reads $$name, for every NAME, each into its
-# own log, and prints the logs in order once all have ended. Any exit but 0, or NAME-CODE
-# listed in ALLOWED, fails the target.
+# $(call side_by_side,NAMES,COMMAND,ALLOWED) runs COMMAND, which reads $$name, for every
+# NAME, each into its own log, and prints the logs in order once all have ended. Any exit but
+# 0, or NAME-CODE listed in ALLOWED, fails the target.
 define side_by_side
 	@mkdir -p build/log; \
 	for name in $(1); do \

@@ -7,5 +7,5 @@ case "$1" in
   *) echo "run.sh: no bench named $1" >&2; exit 2 ;;
 esac
 
-iverilog -g2012 -o "$SIGNOFF_DIR/$1.vvp" rtl/wadrail_trim.sv "$bench"
+iverilog -g2012 -I tb -o "$SIGNOFF_DIR/$1.vvp" rtl/wadrail_trim.sv "$bench"
 vvp -n "$SIGNOFF_DIR/$1.vvp"

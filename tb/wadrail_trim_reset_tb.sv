@@ -4,23 +4,9 @@ module wadrail_trim_reset_tb;
 
   localparam real TCK_PERIOD = 100.0;
 
-  logic       TCK = 1'b0;
-  logic       TRST_N;
-  logic       TEST_EN = 1'b0;
-  logic       CMP = 1'b0;
   logic [4:0] PIN_TRIM = 5'b10110;
-  logic [4:0] TRIM;
-  logic       TEST, SDO, DONE;
 
-  wadrail_trim dut (.*);
-
-  // CLOCK AND COMPARATOR
-  logic clock_running = 1'b0;
-
-  always begin
-    #(TCK_PERIOD / 2) TCK = clock_running;
-    #(TCK_PERIOD / 2) TCK = 1'b0;
-  end
+  `include "wadrail_trim_dut.svh"
 
   // CMP toggles out of step with TCK, so the search takes both decisions
   always #(37 * TCK_PERIOD + 13.0) CMP = ~CMP;

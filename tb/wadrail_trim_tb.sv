@@ -13,23 +13,9 @@ module wadrail_trim_tb;
   localparam real RESOLVE_TIME = 2000.0;
   localparam real SLOW_LSB     = RESOLVE_TIME / (SAMPLE_EDGE * TCK_PERIOD);
 
-  logic       TCK = 1'b0;
-  logic       TRST_N;
-  logic       TEST_EN = 1'b0;
-  logic       CMP = 1'b0;
   logic [4:0] PIN_TRIM = '0;
-  logic [4:0] TRIM;
-  logic       TEST, SDO, DONE;
 
-  wadrail_trim dut (.*);
-
-  // CLOCK
-  logic clock_running = 1'b0;
-
-  always begin
-    #(TCK_PERIOD / 2) TCK = clock_running;
-    #(TCK_PERIOD / 2) TCK = 1'b0;
-  end
+  `include "wadrail_trim_dut.svh"
 
   // COMPARATOR MODEL
   // Forced supply in LSB above the trip of code 0, so code c trips below the supply when c < supply_lsb
