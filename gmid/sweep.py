@@ -20,54 +20,47 @@ VMAX = 1.8
 QUANTITIES = ["id", "gm", "gds", "cgg", "vth"]
 
 
-def deck(device, corner, length, vsb):
+def deck(device, corner):
+    """Every length and source-body voltage of one device in one run, because loading the kit's
+    library takes ten times as long as one sweep. The devices share gate and drain sources, and
+    each source-body voltage has its own body source."""
     model = kit.DEVICES[device]
     sign = 1 if device == "nfet" else -1
-    probe = f"@m.xm.m{model}"
-    saves = " ".join(f"{probe}[{q}]" for q in QUANTITIES)
     area = WIDTH * 0.29
     perimeter = 2 * (WIDTH + 0.29)
+    lines = [f"gm/ID sweep {device} {corner}", kit.header(corner).rstrip()]
+    saves = []
+    for index, length in enumerate(LENGTHS):
+        for body, vsb in enumerate(VSB):
+            name = f"XM{index}{body}"
+            lines.append(f"{name} d g 0 b{body} {model} W={WIDTH} L={length} ad={area:.4f} "
+                         f"as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
+            saves += [f"@m.{name.lower()}.m{model}[{q}]" for q in QUANTITIES]
     # PMOS is swept with negative gate and drain voltages and its bulk above the source
-    return f"""gm/ID sweep {device} {corner} L={length} VSB={vsb}
-{kit.header(corner)}
-XM d g 0 b {model} W={WIDTH} L={length} ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}
-VD d 0 0
-VG g 0 0
-VB b 0 {-sign * vsb}
-.control
-set num_threads=1
-set wr_singlescale
-save {saves}
-dc vg 0 {sign * VMAX} {sign * VGS_STEP} vd {sign * VDS_STEP} {sign * VMAX} {sign * VDS_STEP}
-wrdata sweep.txt {saves}
-.endc
-.end
-"""
+    lines += ["VD d 0 0", "VG g 0 0"]
+    lines += [f"VB{body} b{body} 0 {-sign * vsb}" for body, vsb in enumerate(VSB)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"save {' '.join(saves)}",
+              f"dc vg 0 {sign * VMAX} {sign * VGS_STEP} vd {sign * VDS_STEP} {sign * VMAX} "
+              f"{sign * VDS_STEP}",
+              f"wrdata sweep.txt {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def run_point(args):
-    device, corner, length, vsb, folder = args
-    kit.run_ngspice(deck(device, corner, length, vsb), folder)
-    data = np.loadtxt(Path(folder) / "sweep.txt")
+def sweep(task):
+    device, corner, out = task
+    folder = out / "runs" / f"{device}_{corner}"
+    kit.run_ngspice(deck(device, corner), folder)
+    data = np.loadtxt(folder / "sweep.txt")
     nvgs = int(round(VMAX / VGS_STEP)) + 1
     nvds = int(round(VMAX / VDS_STEP))
-    if data.shape != (nvgs * nvds, 1 + len(QUANTITIES)):
+    columns = len(LENGTHS) * len(VSB) * len(QUANTITIES)
+    if data.shape != (nvgs * nvds, 1 + columns):
         raise RuntimeError(f"unexpected sweep shape {data.shape} in {folder}")
-    values = np.abs(data[:, 1:]).reshape(nvds, nvgs, len(QUANTITIES))
-    return values.transpose(1, 0, 2)  # vgs, vds, quantity
-
-
-def sweep(device, corner, out, jobs):
+    # columns: length, vsb, quantity; rows: vds, vgs
+    values = np.abs(data[:, 1:]).reshape(nvds, nvgs, len(LENGTHS), len(VSB), len(QUANTITIES))
+    table = values.transpose(2, 3, 1, 0, 4)  # length, vsb, vgs, vds, quantity
     vgs = np.round(np.arange(0, VMAX + VGS_STEP / 2, VGS_STEP), 6)
     vds = np.round(np.arange(VDS_STEP, VMAX + VDS_STEP / 2, VDS_STEP), 6)
-    tasks = []
-    for length in LENGTHS:
-        for vsb in VSB:
-            folder = out / "runs" / f"{device}_{corner}_L{length:g}_B{vsb:g}"
-            tasks.append((device, corner, length, vsb, folder))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        blocks = list(pool.map(run_point, tasks))
-    table = np.stack(blocks).reshape(len(LENGTHS), len(VSB), len(vgs), len(vds), len(QUANTITIES))
     arrays = {q: table[..., i] / (WIDTH if q in ("id", "gm", "gds", "cgg") else 1.0)
               for i, q in enumerate(QUANTITIES)}
     target = out / f"{device}_{corner}.npz"
@@ -83,9 +76,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     out = Path(args.out)
-    for device in kit.DEVICES:
-        for corner in args.corners:
-            print(sweep(device, corner, out, args.jobs))
+    tasks = [(device, corner, out) for device in kit.DEVICES for corner in args.corners]
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        for target in pool.map(sweep, tasks):
+            print(target)
 
 
 if __name__ == "__main__":
