@@ -1,4 +1,4 @@
-Wadrail trim: falling trip at every code, each held between two operating points 10 uV apart at 27 C
+Wadrail trim: falling trip at the VDD pin for every code, each held between two operating points 10 uV apart at 27 C
 .include $ROOT/spice/wadrail.spice
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0 test=1
@@ -10,24 +10,39 @@ VSUP SUPB 0 dc 1.6
 set num_threads=1
 shell rm -f trips.txt
 
+* FEED
+* The supply is forced as a tester forces it, sensed at the pin, so RSUP drops to 1 mOhm. Through
+* 10 ohm the crowbar current of the comparator's output inverters near balance gives a point two
+* solutions over about 40 uV of the source, CMP low and CMP high, and the solver's path picks one.
+alter RSUP = 1e-3
+
+* TAP RATIOS
+* One operating point gives the ratio of every tap of the string. TEST high holds the hysteresis
+* switch open, so the ratios do not depend on CMP, and they move by about 3e-8 over 100 mV.
+* vectors made before the first point live in the constant plot, which destroy all keeps
+let ratios = vector(32)
+let level = 0
+let tap = 0
+let high = 0
+alter VSUP dc = 1.6
+op
+foreach name 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let ratios[tap] = v(xdut.xdiv.t$name)/v(vdd)
+  let tap = tap + 1
+end
+let level = v(vref)
+destroy all
+let points = 1
+
 * SEARCH
-* Supplies are kept in uV above 1.5 V, and tap voltages in uV from 0.9 V, because a substituted
-* value carries six digits. Each operating point is solved afresh, so a code is set with alter
-* on the level sources, with no reset. TEST high holds the hysteresis switch open.
-* Code 0 is bisected from 1.5 V to 1.7 V.
-* Each later code is first tried 5 uV above the last trip plus the last step (3 mV for code 1).
-* That point's tap and VDD give the divider's ratio at the new code, and with it the supply at
-* which the tap reaches the level that it had at the last trip: the comparator's threshold moves
-* only with the supply's few mV. The supply's drop to VDD, taken from the last trip's lowest
-* point with CMP high, is added, because the comparator's output stage draws more current near
-* balance. Each next point lies 10 uV from the nearer side already known when the prediction
-* lies within 10 uV of it, and 5 uV from the prediction otherwise. A code not held within twelve
-* operating points is bisected between the sides known, or 1.5 V and 1.7 V.
-* Every code ends when a point with CMP low and one with CMP high lie at most 10 uV apart.
-let previous = -1
-let last_step = 3000
-let level = 0.9
-let drop = 0
+* Supplies are kept in uV above 1.5 V, because a substituted value carries six digits. Each
+* operating point is solved afresh, so a code is set with alter on the level sources, with no
+* reset. A code starts at the supply that puts its tap at the level of the last code's trip
+* (VREF for code 0): the comparator's threshold moves only with the supply's few mV. From there
+* the search steps away from the last point, 10 uV first and twice as far each time, until it
+* has points on both sides, and then bisects. A code ends when a point with CMP low and one
+* with CMP high lie at most 10 uV apart. A code not held within 40 points, or whose search
+* leaves 1.2 V to 1.9 V, is left out of trips.txt, so the measurement fails on it.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit = floor($code/16)
   alter VL4 dc = $&bit
@@ -40,90 +55,47 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let bit = $code - 2*floor($code/2)
   alter VL0 dc = $&bit
 
-  * below: the highest point with CMP low; over: the lowest with CMP high
-  let predicted = 0
-  let below = 0
-  let over = 200000
-  let point = 100000
-  if previous >= 0
-    let predicted = 1
-    let below = -1e9
-    let over = 1e9
-    let aim = previous + last_step
-    let point = aim + 5
-  end
+  let point = floor((level/ratios[$code] - 1.5)*1e6 + 0.5)
+  let below = -1e9
+  let over = 1e9
+  let reach = 10
   let moves = 0
-  * The loop ends on its condition: a continue inside an if here also left the loop over codes.
-  while over - below > 10
-    set at = "$&point"
-    alter VSUP dc = 1.5+$at*1e-6
+  while over - below gt 10 and moves lt 40 and point ge -300000 and point le 400000
+    alter VSUP dc = 1.5+$&point*1e-6
     op
-    let state = v(cmp) gt 0.5*v(vdd)
-    set state = "$&state"
-    let tap = (v(xdut.tap) - 0.9)*1e6
-    set tap = "$&tap"
-    let vdd = (v(vdd) - 1.5)*1e6
-    set vdd = "$&vdd"
+    let high = v(cmp) gt 0.5*v(vdd)
     destroy all
     let moves = moves + 1
-    if $state eq 1
-      let over = $at
-      set tap_high = $tap
-      set vdd_high = $vdd
-      set point_high = $at
+    if high
+      let over = point
+      let point = point - reach
     else
-      let below = $at
+      let below = point
+      let point = point + reach
     end
-    if predicted eq 1
-      if moves eq 1
-        * the supply that puts the tap at the last trip's level, from this code's ratio
-        let ratio = (0.9 + $tap*1e-6)/(1.5 + $vdd*1e-6)
-        let aim = floor((level/ratio + drop - 1.5)*1e6 + 0.5)
-      end
-      if moves ge 12
-        let predicted = 0
-        if below lt 0
-          let below = 0
-        end
-        if over gt 200000
-          let over = 200000
-        end
-      end
-    end
-    if predicted eq 0
+    let reach = 2*reach
+    if point le below or point ge over
       let point = floor((below + over)/2)
-    else
-      * next: 10 uV from the nearer known side when the aim lies within 10 uV of it,
-      * else 5 uV from the aim, on the side that the last point did not hold
-      if aim le below + 10
-        let point = below + 10
-      else
-        if aim ge over - 10
-          let point = over - 10
-        else
-          if $state eq 1
-            let point = aim - 5
-          else
-            let point = aim + 5
-          end
-        end
-      end
     end
   end
-  let low = below
-  let high = over
-  if previous >= 0
-    let last_step = (low + high)*0.5 - previous
+  let points = points + moves
+
+  * trip to 0.5 uV, as volts with seven decimals
+  let middle = (below + over)/2
+  let level = ratios[$code]*(1.5 + middle*1e-6)
+  let digits = 5000000 + 10*middle
+  let thousands = floor(digits/1000)
+  let rest = digits - 1000*thousands
+  let hundreds = floor(rest/100)
+  let tens = floor(rest/10) - 10*hundreds
+  let ones = rest - 10*floor(rest/10)
+  if over - below le 10
+    echo "$code 1.$&thousands$&hundreds$&tens$&ones" >> trips.txt
+  else
+    echo "trim search: no trip held for code $code"
   end
-  let previous = (low + high)*0.5
-  let trip = 1.5 + previous*1e-6
-  * The tap's level at this trip, and the supply's drop to VDD, from the lowest point with CMP
-  * high: that drop depends on the comparator's state.
-  let ratio = (0.9 + $tap_high*1e-6)/(1.5 + $vdd_high*1e-6)
-  let level = 0.9 + $tap_high*1e-6 - ratio*($point_high - previous)*1e-6
-  let drop = ($point_high - $vdd_high)*1e-6
-  echo "$code $&trip" >> trips.txt
 end
+echo "trim search: $&points operating points"
 .endc
 
 .end
