@@ -2,7 +2,7 @@ Wadrail cycle: power-up, brown-out, sags to 1.0 V and 0.5 V, power-down and powe
 .include $ROOT/spice/wadrail.spice
 
 .param b4=1 b3=0 b2=0 b1=0 b0=0 test=0
-.param brownout_t=500u sag1_t=1000u sag2_t=1500u sag_hold=100u down_t=2000u up2_t=3100u end_t=3500u
+.param main=1 brownout_t=500u sag1_t=1000u sag2_t=1500u sag_hold=100u down_t=2000u up2_t=3100u end_t=3500u
 .csparam brownout_t={brownout_t}
 .csparam sag1_t={sag1_t}
 .csparam sag2_t={sag2_t}
@@ -45,33 +45,35 @@ VFINE FINE 0 dc 0 PWL(0 1 60u 1 60.01u 0 400u 0 400.01u 1 430u 1 430.01u 0
 + {sag2_t+sag_hold} 0 {sag2_t+sag_hold+0.01u} 1 {sag2_t+sag_hold+40u} 1 {sag2_t+sag_hold+40.01u} 0
 + {down_t+70u} 0 {down_t+70.01u} 1 {down_t+480u} 1 {down_t+480.01u} 0
 + {up2_t} 0 {up2_t+0.01u} 1 {up2_t+60u} 1 {up2_t+60.01u} 0)
-BSTEP STEP 0 V=v(FINE)*sin(6.2832e6*time)
+BSTEP STEP 0 V={main}*v(FINE)*sin(6.2832e6*time)
 CSTEP STEP 0 1p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cmp) v(vdd) v(rst_n)
+save v(cmp) v(vdd) v(sup) v(rst_n)
 
-.endc
-
-* STATIC FALLING TRIP
-* To 0.6 mV over the whole range: it only places the ramps and checks of the sequence.
-.control
-set fall_from = 0
-set fall_to = 300000
-set fall_steps = 9
+* TRIPS AT THE MIDDLE CODE
+* They place the checks of the sequence. The searches drive the supply with VSWEEP alone, so the
+* programme is silenced until they end. The middle code's falling trip lies within about 15 mV
+* of 1.600 V.
+alterparam main = 0
+reset
+let fall_guess = 1.612
 .endc
 .include $ROOT/benches/fall_trip.spice
 
-* STATIC RISING TRIP, ON A RAMP OF 53 MV/MS
+* RISING TRIP, ON A RAMP OF 53 MV/MS
 .control
 let rise_rate = 53
 .endc
 .include $ROOT/benches/rise_trip.spice
 
 .control
+alterparam main = 1
+reset
+
 * SEQUENCE
 * Steps of at most 1 us, and under 0.1 us inside the windows of VFINE.
 tran 50n $&end_t 0 1u

@@ -1,81 +1,105 @@
-* Static falling trip, for decks that include it between their own control sections: the
-* monitor's falling trip by bisection of operating points over VSWEEP, appended to static.txt
-* as fall_v and left in the vector fall_v.
-* The deck sets three variables first: fall_from and fall_to, the window in uV above 1.45 V,
-* and fall_steps. A trip that ends on an edge of a window narrower than 1.45 V to 1.75 V lies
-* outside it, and is searched again over that range in 16 steps (4.6 uV).
-* Optional: fall_source, the source stepped (VSWEEP), fall_at27 = 1 to solve each point at
-* 27 C instead of the corner temperature, and fall_name, the name written (fall_v).
-* TEST high holds the hysteresis switch open. Each operating point is solved afresh from its
-* own initial guess, because the sign-off's ngspice runs in HSPICE compatibility mode.
+* Falling trip in normal use, for decks that include it between their own control sections.
+* VSWEEP alone drives the supply, so the deck's own supply must hold 0 V in transients. The deck
+* sets the vector fall_guess (V), the expected trip, and may set the variable fall_name, the name
+* written to static.txt (fall_v). The trip is also left in the vector fall_v.
+*
+* Each ramp starts from an operating point at 1.70 V with TEST low, above any rising trip that
+* the rows accept, so that the monitor is released. The supply then drops in 20 us to the ramp's
+* start and falls until CMP does. Near balance the comparator lags the ramp and reads the trip
+* low by about c*rate^p, with p between 0.58 and 0.69 at the three corners (ramps of 20, 5 and
+* 1.25 V/s). The trip is read on ramps of 5 and 1.25 V/s, and the lag is extrapolated to zero
+* rate with p = 0.6: trip = slow + (slow - fast)/(4^0.6 - 1). The slow ramp starts 1.2 mV above
+* the fast one's crossing, four of its own lags. Both trips are read at the source, behind the
+* bench's 10 ohm, because the monitor's own switching current dips VDD by up to 0.4 mV just as
+* CMP crosses.
 .control
-* vectors from here on live in the constant plot, which destroy all keeps
 destroy all
-alterparam test = 1
-reset
-set source = VSWEEP
-if $?fall_source
-  set source = $fall_source
-end
-set at27 = 0
-if $?fall_at27
-  set at27 = $fall_at27
-end
+alter vltest dc = 0
 set name = fall_v
 if $?fall_name
   set name = $fall_name
 end
-set low = $fall_from
-set high = $fall_to
-let steps = $fall_steps
-set window = 1
-if $fall_from eq 0
-  if $fall_to eq 300000
-    set window = 0
+let rates = vector(2)
+let rates[0] = 5
+let rates[1] = 1.25
+let leads = vector(2)
+let leads[0] = 8m
+let leads[1] = 1.2m
+let crossing = vector(2)
+let found = vector(3)
+
+* RAMPS
+* A crossing before the first ramp begins means a trip above its start: that ramp then starts
+* again just below the release level.
+let start = fall_guess + leads[0]
+let ramp = 0
+let tries = 0
+while ramp < 2
+  let rate = rates[ramp]
+  let ramp_at = 40u
+  let stop_at = ramp_at + (start - 1.45)/rate
+  let step_max = 150u/rate
+  let near_hz = rate*3.3k
+  alter vsweep dc = 1.70
+  alter @vsweep[pwl] = [ 0 1.70 20u 1.70 $&ramp_at $&start $&stop_at 1.45 ]
+  alter @vnear[sin] = [ 0 1 $&near_hz ]
+  stop when v(cmp) < 0.7
+  tran 1u $&stop_at 0 $&step_max
+  delete all
+  let half = v(cmp) - 0.5*v(vdd)
+  * a failed meas keeps the value it had, so a ramp with no crossing reads -1
+  let fall_at = -1
+  meas tran fall_at when half=0 fall=last
+  meas tran fall_level find v(sup) at=fall_at
+  * supply travel in the time step that holds the crossing, where CMP falls once
+  let above = mean(half gt 0)*length(half)
+  let gap = (time[above] - time[above - 1])*rate
+  let found[0] = fall_at
+  let found[1] = fall_level
+  let found[2] = gap
+  destroy all
+  if found[0] lt 0
+    echo "Error: CMP does not fall on the ramp from $&start V at $&rate V/s"
+    quit 1
+  end
+  if found[0] lt ramp_at
+    let tries = tries + 1
+    if tries gt 1
+      echo "Error: CMP falls above $&start V"
+      quit 1
+    end
+    let start = 1.69
+  else
+    * a time step that spans the crossing by more than 20 uV of supply leaves it unresolved
+    if found[2] gt 20u
+      let gap_uv = found[2]*1e6
+      echo "Error: the time step across the crossing at $&rate V/s spans $&gap_uv uV of supply"
+      quit 1
+    end
+    let crossing[ramp] = found[1]
+    let ramp = ramp + 1
+    if ramp lt 2
+      let start = found[1] + leads[ramp]
+    end
   end
 end
-* The passes end on their condition, because a break inside an if can leave more than its loop.
-set found = 0
-repeat 2
-  if $found eq 0
-    set from = $low
-    set to = $high
-    let step = 0
-    while step < steps
-      let step = step + 1
-      let middle = floor(($low + $high)/2)
-      set middle = "$&middle"
-      alter $source dc = 1.45+$middle*1e-6
-      if $at27 eq 1
-        dc temp 27 27 1
-      else
-        op
-      end
-      if v(cmp) > 0.5*v(vdd)
-        set high = $middle
-      else
-        set low = $middle
-      end
-      destroy all
-    end
-    set found = 1
-    if $window eq 1
-      if $low eq $from
-        set found = 0
-      end
-      if $high eq $to
-        set found = 0
-      end
-    end
-    if $found eq 0
-      set window = 0
-      set low = 0
-      set high = 300000
-      let steps = 16
-    end
-  end
+alter @vnear[sin] = [ 0 0 10k ]
+
+* ZERO-RATE EXTRAPOLATION
+* The slower ramp must read the trip higher, by a few tenths of a mV.
+let lag = crossing[1] - crossing[0]
+if lag le 0
+  echo "Error: the ramp of 1.25 V/s reads the trip below the ramp of 5 V/s: $&crossing"
+  quit 1
 end
-let fall_v = 1.45 + ($low + $high)*0.5e-6
+if lag gt 1m
+  echo "Error: the ramps of 5 and 1.25 V/s read the trip more than 1 mV apart: $&crossing"
+  quit 1
+end
+let correction = lag/(4^0.6 - 1)
+let fall_v = crossing[1] + correction
 echo "$name $&fall_v" >> static.txt
-alterparam test = 0
+let crossing_uv = (crossing - 1.45)*1e6
+let correction_uv = correction*1e6
+echo "$name: crossings $&crossing_uv uV above 1.45 V, correction $&correction_uv uV"
 .endc

@@ -1,11 +1,10 @@
 * Shared testbench harness: the deck drives SUPB and defines b4 to b0 and test.
 
 * SUPPLY AND REFERENCE
-* VSWEEP adds the trip searches to the deck's own supply. It is zero unless a search sets its
-* DC value (operating points) or its ramp (transients, with main = 0 to silence the deck's supply):
-* sweep_from held for 20 us, sweep_mid 50 us later, then sweep_to after sweep_time.
-.param main=1 sweep_from=0 sweep_mid=0 sweep_to=0 sweep_time=1.7m
-VSWEEP SUP SUPB dc 0 PWL(0 {sweep_from} 20u {sweep_from} 70u {sweep_mid} {70u+sweep_time} {sweep_to})
+* VSWEEP adds the trip searches to the deck's own supply. It is zero until a search sets its DC
+* value (operating points) or its waveform (transients, during which the deck's own supply must
+* hold 0 V).
+VSWEEP SUP SUPB dc 0 PWL(0 0 1 0)
 RSUP SUP VDD 10
 CDEC VDD 0 1n
 BREF REFS 0 V=min(v(VDD),{vref})
@@ -32,6 +31,17 @@ RT2 T2S TRIM2 10k
 RT1 T1S TRIM1 10k
 RT0 T0S TRIM0 10k
 RTEST TESTS TEST 10k
+
+* STEP CONTROL NEAR THE COMPARATOR'S EDGE
+* Near balance the comparator's output node falls or rises slowly and then switches in under a
+* microsecond, and with long time steps the solver can step over that edge, which moves a trip
+* read on a ramp by up to the ramp's travel in one step. BNEAR passes the sine VNEAR while that
+* node lies between 0.1 and 0.75 of VDD, and the truncation error of CNEAR then holds the steps
+* near a thirtieth of the sine's period. VNEAR is silent until a trip search sets its amplitude
+* and frequency.
+VNEAR NEAR 0 SIN(0 0 10k)
+BNEAR NEAR_STEP 0 V=v(NEAR)*((v(xdut.xcmp.out) < 0.75*v(VDD)) && (v(xdut.xcmp.out) > 0.1*v(VDD)) ? 1 : 0)
+CNEAR NEAR_STEP 0 1p
 
 * MONITOR AND ITS LOADS
 XDUT VDD 0 VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST RST_N CMP wadrail

@@ -15,6 +15,7 @@ RELEASE_MIN = 50e-6
 RELEASE_MAX = 200e-6
 RELEASE_VDD_MIN = 1.6
 ASSERT_FROM_VDD = 1.0
+RISE_RESOLUTION = 20e-6  # V, largest supply step across the trip bench's rising trip
 
 
 class MeasureError(RuntimeError):
@@ -118,7 +119,7 @@ def window(time, values, start, stop):
 # BENCHES
 
 def falling_trip(folder, name="fall_v"):
-    """Falling trip that the deck bisected with operating points."""
+    """Falling trip that the deck found on its ramps."""
     path = Path(folder) / "static.txt"
     timing = read_timing(path)
     if name not in timing:
@@ -126,26 +127,35 @@ def falling_trip(folder, name="fall_v"):
     return timing[name]
 
 
-def rising_trip(folder):
-    """Supply at which CMP last rises on the deck's slow climb.
+def rising_trip(folder, resolution=None):
+    """Supply at the source at which CMP last rises on the deck's slow climb.
 
     The ramp bench climbs from 0 V, and CMP can pulse while the bias starts, so an earlier rise is
-    not the trip.
+    not the trip. The source is read rather than VDD, because the monitor's own switching current
+    dips VDD behind the bench's 10 ohm just as CMP crosses. With resolution, the time step across
+    the crossing may span at most that much supply.
     """
     table = read_table(Path(folder) / "rise.txt")
     time = column(table, "time")
     vdd = column(table, "v(vdd)")
     ratio = np.divide(column(table, "v(cmp)"), vdd, out=np.zeros_like(vdd), where=vdd > 0.1)
+    supply = column(table, "v(sup)")
     rises = crossings(time, ratio, HALF, "rise")
     if not len(rises):
         raise MeasureError(f"no rising trip on the ramp: no rise through {HALF:g}")
-    return value_at(time, vdd, rises[-1])
+    if resolution is not None:
+        after = int(np.searchsorted(time, rises[-1]))
+        span = abs(supply[after] - supply[after - 1])
+        if span > resolution:
+            raise MeasureError(f"the time step across the rising trip spans {span * 1e6:.1f} uV "
+                               f"of supply, more than {resolution * 1e6:g} uV")
+    return value_at(time, supply, rises[-1])
 
 
 def trip_figures(folder):
     """Falling and rising trip after trim, and the untrimmed falling trip."""
     fall = falling_trip(folder)
-    return {"fall_v": fall, "hyst_mv": (rising_trip(folder) - fall) * 1e3,
+    return {"fall_v": fall, "hyst_mv": (rising_trip(folder, RISE_RESOLUTION) - fall) * 1e3,
             "untrimmed_v": falling_trip(folder, "untrimmed_v")}
 
 

@@ -26,13 +26,13 @@ CSTEP STEP 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cmp) v(vdd) v(rst_n) v(stop)
+save v(cmp) v(vdd) v(sup) v(rst_n) v(stop)
 
 * STATIC RISING TRIP
 stop when v(stop) > 1.3
 tran 10u 3.8m 0.5m 20u
 delete all
-wrdata rise.txt v(cmp) v(vdd)
+wrdata rise.txt v(cmp) v(vdd) v(sup)
 meas tran rise_v find v(vdd) when v(cmp)=0.8 rise=last
 set rise_v = "$&rise_v"
 destroy all

@@ -27,12 +27,13 @@ def static(folder, fall, untrimmed=None):
     write_timing(folder / "static.txt", values)
 
 
-def rise_ramp(folder, fall, rise, slope=50.0):
-    """Slow ramp from 5 mV below the falling trip, with CMP rising at the rising trip."""
-    time = np.linspace(0, 1.8e-3, 18001)
+def rise_ramp(folder, fall, rise, slope=50.0, points=18001):
+    """Slow ramp from 5 mV below the falling trip, with CMP rising at the rising trip; the source
+    sits 10 uV above VDD."""
+    time = np.linspace(0, 1.8e-3, points)
     vdd = fall - 5e-3 + slope * np.maximum(time - 20e-6, 0.0)
     write_table(folder / "rise.txt", {"time": time, "v(cmp)": np.where(vdd > rise, vdd, 0.0),
-                                      "v(vdd)": vdd})
+                                      "v(vdd)": vdd, "v(sup)": vdd + 10e-6})
 
 
 def piecewise(time, points):
@@ -113,6 +114,35 @@ def test_hysteresis_sign(tmp_path):
     assert measure.trip_figures(tmp_path)["hyst_mv"] == pytest.approx(-45.0, abs=0.1)
 
 
+def test_rising_trip_is_read_at_the_source(tmp_path):
+    # VDD dips by 0.4 mV as CMP crosses; the source does not
+    time = np.linspace(0, 1e-3, 10001)
+    supply = 1.62 + 40.0 * time
+    dip = 0.4e-3 * np.exp(-(((time - 0.6e-3) / 2e-6) ** 2))
+    cmp = np.where(time > 0.6e-3, supply, 0.0)
+    write_table(tmp_path / "rise.txt", {"time": time, "v(cmp)": cmp, "v(vdd)": supply - dip,
+                                        "v(sup)": supply})
+    assert measure.rising_trip(tmp_path) == pytest.approx(1.62 + 40.0 * 0.6e-3, abs=5e-6)
+
+
+def test_rising_trip_without_the_source_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 101)
+    vdd = 1.62 + 40.0 * time
+    write_table(tmp_path / "rise.txt", {"time": time, "v(cmp)": np.where(time > 0.6e-3, vdd, 0.0),
+                                        "v(vdd)": vdd})
+    with pytest.raises(measure.MeasureError, match="v\\(sup\\) is missing"):
+        measure.rising_trip(tmp_path)
+
+
+def test_trip_bench_refuses_a_coarse_rising_trip(tmp_path):
+    # 181 points over 1.8 ms at 50 V/s: 0.5 mV of supply a step, so the crossing is not resolved
+    static(tmp_path, 1.601, 1.58)
+    rise_ramp(tmp_path, 1.601, 1.646, points=181)
+    with pytest.raises(measure.MeasureError, match="spans 500.0 uV"):
+        measure.trip_figures(tmp_path)
+    assert measure.rising_trip(tmp_path) == pytest.approx(1.646, abs=1e-3)
+
+
 def test_rising_trip_needs_a_rise(tmp_path):
     static(tmp_path, 1.601, 1.58)
     rise_ramp(tmp_path, 1.601, 1.9)
@@ -125,7 +155,7 @@ def test_rising_trip_skips_a_pulse_while_the_bias_starts(tmp_path):
     time = np.linspace(0, 2.0e-3, 20001)
     vdd = np.minimum(time / 20e-6, 1.0) * 1.55 + 53.0 * np.maximum(time - 20e-6, 0.0)
     cmp = np.where((vdd > 1.646) | ((vdd > 1.2) & (vdd < 1.25)), vdd, 0.0)
-    write_table(tmp_path / "rise.txt", {"time": time, "v(cmp)": cmp, "v(vdd)": vdd})
+    write_table(tmp_path / "rise.txt", {"time": time, "v(cmp)": cmp, "v(vdd)": vdd, "v(sup)": vdd})
     assert measure.rising_trip(tmp_path) == pytest.approx(1.646, abs=1e-3)
 
 
