@@ -6,7 +6,7 @@ BENCHES = trip trim delay dip ramp idd startup loop cycle model testmode
 TABLES = $(foreach device,nfet pfet,$(foreach corner,tt ss_cold ff_hot,build/gmid/$(device)_$(corner).npz))
 REQUIREMENTS = build/requirements.stamp
 
-.PHONY: all requirements tables size layout tt logic flow signoff check plots clean
+.PHONY: all requirements tables size layout tt crossings logic flow signoff check plots clean
 
 all: size
 
@@ -47,13 +47,26 @@ size: tables
 	$(call side_by_side,$(SIZERS),$(PYTHON) gmid/$$name.py,size_divider-3)
 
 # DRAWN CELLS
-layout: | $(REQUIREMENTS)
+# The divider's script reads the gm/ID tables.
+layout: tables
 	$(PYTHON) layout/comparator.py
 	$(PYTHON) layout/divider.py
 
 # EVERY BENCH AT THE TYPICAL CORNER
 tt: layout
 	@set -e; for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS); done
+
+# TRIP AND RAMP ROWS AT THE CROSSING CORNERS, WITH THE ROWS' OWN SAMPLES; CI DOES NOT RUN THIS
+# CROSSING_CORNERS and CROSSING_SAMPLES shorten a trial run, for example
+# make crossings CROSSING_CORNERS=ss_cold_high CROSSING_SAMPLES=2
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
+CROSSING_SAMPLES =
+CROSSING_OUT = build/crossings
+
+crossings: layout
+	signoff sim signoff/crossings/crossings.toml trip ramp --corner $(CROSSING_CORNERS) \
+	  $(if $(CROSSING_SAMPLES),--samples $(CROSSING_SAMPLES)) -j $(JOBS) --out $(CROSSING_OUT)
+	$(PYTHON) doc/results.py $(CROSSING_OUT)/spec --corners
 
 # TRIM CONTROLLER ALONE: ITS TWO BENCHES, AND THE FLOW INTO build/flow
 logic:

@@ -101,6 +101,25 @@ def rst(header, lines, title):
     return "\n".join(out) + "\n"
 
 
+def by_corner(values):
+    """Least and greatest figure of every row at each corner, in the order the run gives."""
+    corners = []
+    for entries in values.values():
+        for where, _ in entries:
+            if corner(where) not in corners:
+                corners.append(corner(where))
+    header = ["Row"] + corners
+    lines = []
+    for name, entries in values.items():
+        cells = []
+        for place in corners:
+            figures = [value for where, value in entries if corner(where) == place]
+            cells.append(f"{number(min(figures))} to {number(max(figures))} ({len(figures)})"
+                         if figures else "")
+        lines.append([name] + cells)
+    return header, lines
+
+
 def markdown(header, lines):
     out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     out += ["| " + " | ".join(record) + " |" for record in lines]
@@ -112,8 +131,17 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default=str(ROOT / "build" / "signoff" / "wadrail" / "spec"),
                         help="spec folder of a signoff run of signoff/wadrail.toml")
     parser.add_argument("--markdown", action="store_true", help="print the table for the README")
+    parser.add_argument("--corners", action="store_true",
+                        help="print least and greatest figure of every row at each corner")
     arguments = parser.parse_args(argv)
     spec = Path(arguments.spec)
+    if arguments.corners:
+        try:
+            print(markdown(*by_corner(read_values(spec / "values.csv"))))
+        except ResultsError as error:
+            print(f"results.py: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         header, lines = table(read_rows(), read_values(spec / "values.csv"))
     except ResultsError as error:

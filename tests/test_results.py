@@ -35,3 +35,12 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(results.ResultsError):
         results.read_values(tmp_path / "values.csv")
+
+
+def test_least_and_greatest_at_each_corner():
+    header, lines = results.by_corner(results.read_values(CASES / "results_values.csv"))
+    assert header == ["Row", "tt", "ss_cold", "ff_hot"]
+    # trip_fall has two tt samples in both orders of size, one figure elsewhere
+    assert lines[0] == ["trip_fall", "1.598 to 1.6 (2)", "1.603 to 1.603 (1)", "1.596 to 1.596 (1)"]
+    # untrimmed was run at tt alone
+    assert lines[2] == ["untrimmed", "1.589 to 1.613 (2)", "", ""]
