@@ -38,9 +38,9 @@ none of them off.
      - high
 
 Benches that need a released monitor power up to 1.8 V first and then move to the corner's
-supply. The ramp bench ends at 1.7 V and 1.98 V at every corner, as its rows set. Every run
-was nominal, with no mismatch samples. The comparator and the divider were simulated from
-their extraction, and the other blocks from their schematics.
+supply. The ramp bench ends at 1.7 V and 1.98 V at every corner, as its rows set. The runs
+under Results were nominal, with no mismatch samples. The comparator and the divider were
+simulated from their extraction, and the other blocks from their schematics.
 
 Results
 -------
@@ -181,14 +181,69 @@ against 29.5 nA at ss_cold_high, and ff_hot_highrc 39.3 nA against 52.5 nA at ff
 longest trip delay is therefore at fast transistors with high resistors and capacitors, and
 the release delays of the crossings lie between those of ss_cold and ff_hot.
 
+Trip and ramp rows with mismatch
+--------------------------------
+
+The trip rows and the ramp rows run at the crossings with the samples of their own rows: 10
+for trip_fall, hysteresis, untrimmed and release_delay, and the nominal circuit for
+assert_early and release_vdd. The ramp rows take both ramps (10 us and 1 ms) and both supply
+ends (1.7 V and 1.98 V). ``make crossings`` runs ``signoff sim
+signoff/crossings/crossings.toml trip ramp --corner
+ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` into build/crossings and prints the
+least and greatest figure of each row at each corner. Each cell below gives those two figures
+over the samples, ramps and supply ends. For untrimmed they are the mean less and plus 3
+sigma. CI does not run the target. Every row was met at every crossing in the run of
+``make crossings JOBS=5`` at commit 2353615, which took 8.2 minutes (37 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_lowrc
+     - ff_hot_highrc
+   * - falling trip after trim, 10 samples (trip_fall), V
+     - 1.585 to 1.615
+     - 1.5980 to 1.6005
+     - 1.5973 to 1.5997
+     - 1.5975 to 1.6000
+     - 1.5972 to 1.5998
+   * - rising less falling trip, 10 samples (hysteresis), mV
+     - 30 to 60
+     - 44.98 to 45.84
+     - 44.74 to 45.65
+     - 44.78 to 45.68
+     - 44.93 to 45.82
+   * - untrimmed falling trip, 10 samples (untrimmed, stretch), V
+     - 1.555 to 1.645
+     - 1.5898 to 1.6137
+     - 1.5896 to 1.6132
+     - 1.5900 to 1.6134
+     - 1.5894 to 1.6135
+   * - highest RST_N/VDD before the rising trip (assert_early)
+     - at most 0.1
+     - 8.7e-8 to 6.5e-6
+     - 1.0e-7 to 9.9e-6
+     - 8.7e-8 to 6.9e-6
+     - 1.0e-7 to 9.9e-6
+   * - release delay, 10 samples (release_delay), us
+     - 50 to 200
+     - 123.7 to 164.3
+     - 66.9 to 89.3
+     - 80.5 to 106.6
+     - 101.5 to 134.7
+   * - supply at release (release_vdd), V
+     - at least 1.6
+     - 1.6999 to 1.9798
+     - 1.6998 to 1.9799
+     - 1.6999 to 1.9800
+     - 1.6999 to 1.9798
+
 What was not run
 ----------------
 
-- The trip bench. ``signoff sim`` refuses it at these corners ("the deck of bench trip never
-  uses {vdd}, which this row or its corners set"), although it runs it at the sign-off
-  corners and the row's reason says that the bench sweeps the supply. The divider's and the
-  comparator's own benches above ran at the crossings instead, and signoff/pending lists the
-  trip rows at the crossings.
 - The trim bench at ss_cold_high and ff_hot_low, which differ from the sign-off corners only
   in a supply that the bench does not use.
-- Mismatch samples at the crossings.
+- Mismatch samples for the other rows at the crossings.
