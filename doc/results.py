@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wadrail.limits.toml"
 OUTPUT = ROOT / "doc" / "results.rst"
+CORNERS = ROOT / "doc" / "corners.rst"
 
 
 class ResultsError(RuntimeError):
@@ -135,15 +136,12 @@ def main(argv=None):
                         help="print least and greatest figure of every row at each corner")
     arguments = parser.parse_args(argv)
     spec = Path(arguments.spec)
-    if arguments.corners:
-        try:
-            print(markdown(*by_corner(read_values(spec / "values.csv"))))
-        except ResultsError as error:
-            print(f"results.py: {error}", file=sys.stderr)
-            return 1
-        return 0
     try:
-        header, lines = table(read_rows(), read_values(spec / "values.csv"))
+        values = read_values(spec / "values.csv")
+        if arguments.corners:
+            print(markdown(*by_corner(values)))
+            return 0
+        header, lines = table(read_rows(), values)
     except ResultsError as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
@@ -155,7 +153,10 @@ def main(argv=None):
         print(markdown(header, lines))
     else:
         OUTPUT.write_text(rst(header, lines, title))
-        print(f"wrote {OUTPUT}")
+        CORNERS.write_text(rst(*by_corner(values), (
+            "Least to greatest figure of every row at each corner, with the number of runs, from"
+            f" ``signoff run signoff/wadrail.toml`` at commit {commit}.")))
+        print(f"wrote {OUTPUT} and {CORNERS}")
     return 0
 
 
