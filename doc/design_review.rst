@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, from the specification and the
 plan alone. Each fault was kept only with a failing case worked through at its worst
 corner. A second reading of the plan added R9 and R10. A review of the first cut, with its
-runs, added R11 to R14, whose fixes came after it. No limit was eased.
+runs, added R11 to R14, whose fixes came after it, and a review at the signed-off
+specification added R15 to R25 (last section). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +134,101 @@ runs, added R11 to R14, whose fixes came after it. No limit was eased.
        dummies, R_h with its switch and one row of 32 tap switches with SEL_N pins.
      - lvs of the divider's own configuration, signoff/wadrail_divider.toml, in the
        sign-off run of CI; rows trim_range and trim_step with the extracted divider
+
+Review at the signed-off specification
+--------------------------------------
+
+The signed-off monitor (b2b4f2d) was read as netlists, benches, layouts and waveforms and run
+again in CI, and the plan past the specification was read for faults across its parts. R19,
+R21, R22, R23 and R25 belong to the drawn bias, timer and buffer and to the second channel,
+which come later, and their fixes stand in the plan until those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - One sign-off cost about 100 CPU minutes, 44 minutes on 8 cores in one clean-clone run
+       and 76 on 2, because every operating point of the monitor restarts with gmin
+       stepping under the HSPICE compatibility mode, and the trip bench with its planted
+       fault took 60% of the time.
+     - high
+     - Falling and untrimmed trips read on falling ramps and extrapolated to zero rate,
+       operating points kept for the five search steps, each trim code started at its
+       predicted trip, KLU for the whole monitor, one table sweep a device and corner.
+     - CI on a clean clone, timed on 8 cores and under ``taskset -c 0,1`` (README); the
+       side-by-side runs of the trip and trim benches in the design notes
+   * - R16
+     - The release_delay row had samples and no corners, so its ss_cold and ff_hot figures
+       came from runs outside CI.
+     - high
+     - The row names tt, ss_cold and ff_hot: 120 runs of the ramp bench.
+     - release_delay in the sign-off run of CI
+   * - R17
+     - The pending row crossings_trip said that ``signoff sim`` refused the trip bench at the
+       crossing corners, but it runs and meets its rows there.
+     - medium
+     - ``make crossings`` runs the trip and ramp rows at the four crossings with their
+       samples; the row left signoff/pending.
+     - ``make crossings``, recorded in doc/crossings.rst
+   * - R18
+     - The comparator's sizing report set the tables' gm, fT and delay at the tables' own
+       widths beside simulations at the drawn ones, so fT differed by 26 to 58% and the
+       delay by a factor of 2.
+     - medium
+     - The report predicts at the drawn sizes, names the node capacitances that the delay
+       counts and gives the error of each figure.
+     - gmid/comparator_report.py in ``make size``
+   * - R19
+     - Drawn at the divider's density, the bias block's 30,900 um of res_high_po would take
+       about 64,000 um2, most of it the BIAS_OK flag's 27 MOhm.
+     - high
+     - A flag with no tens of megaohms that keeps R1 and R10, and a bias budget of
+       14,000 um2.
+     - not built yet: the drawn bias and its configuration
+   * - R20
+     - On a fresh clone ``make layout`` and ``make tt`` stopped at missing gm/ID tables.
+     - low
+     - The layout target depends on the tables.
+     - ``make layout`` on a clean clone, as in CI
+   * - R21
+     - A selector of the 3.3 V channel in a VDD well would put 0.7 to 1.1 V of body bias on
+       its switches and slow the tap so that the trip delay passes 20 us at ss_cold.
+     - high
+     - The well sits on the channel's lowest tap, as in wadrail_divider.
+     - not built yet: the channel's trip delay at ss_cold
+   * - R22
+     - The 1.8 V string copied to the 3.3 V ratio gives 235 mV of hysteresis and steps of
+       9.1 to 9.95 mV.
+     - high
+     - The channel's string derived at its own ratio, with R_h near 1.12% of R_total.
+     - not built yet: the channel's hysteresis, trim range and step rows
+   * - R23
+     - The block budgets filled 39,400 of a 40,000 um2 macro, leaving no room for rails and
+       channels.
+     - medium
+     - Budgets from the drawn boxes and gate density: bias 14,000 um2, one channel's macro
+       50,000 um2, two channels 95,000 um2.
+     - not built yet: the area of each drawn configuration
+   * - R24
+     - A trim run held to 60 s cannot keep R4's bracket of 10 uV on 32 codes at about 1 s an
+       operating point.
+     - medium
+     - Targets as ratios to the b2b4f2d runs, a third for a trip run and half for a trim run,
+       with predicted starting points and ramps.
+     - trip and trim benches timed beside b2b4f2d on one machine (design notes)
+   * - R25
+     - The timer drawn with the charge strings beside XMNB would put nine PMOS of the bias
+       into the timer's layout, whose LVS then fails.
+     - low
+     - The timer matches XMNB with XMD1 to XMD15; the charge strings are matched in the
+       bias.
+     - not built yet: lvs of the timer's and the bias's configurations
+
+At the same reading, RST_N was seen near 0.66 V, above VDD, for about 85 us of the cycle
+bench's sag to 0.5 V. The datasheet states the supply from which RST_N is a valid low.
