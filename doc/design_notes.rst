@@ -31,6 +31,16 @@ Comparator
   balance.
 - **One well over every PMOS row.** It gave 461 fF from VDD to VSS in the extraction. A well a row, at least
   2 um apart, with its own taps, cut the cell's wiring capacitance from 812 fF to 532 fF.
+- **Sizing report against the drawn comparator.** The report predicted gm, fT and the delay
+  for a 100 mV step at the tables' own widths but simulated the drawn sizes, so fT differed
+  by 26 to 58% and the delay by a factor of two (1106 ns against 2183 ns). Three effects
+  carry the delay. The diode-loaded gates D1 and D2 settle as the load current follows them
+  instead of slewing at the full difference current, the extracted wiring adds about 100 fF
+  to each of them, and while OUT is high XM10 sits in triode, so P6 (119 fF) falls with OUT.
+  The report now predicts at the drawn W and L with these capacitances, its simulation
+  carries the same wiring, and every figure lies within 10%, the delay 8% short (2456 ns
+  against 2659 ns, ``python3 gmid/comparator_report.py``). The rest of the delay's error is
+  the cascode bias, which leaves 0.26 V across XM5 and XM6 where it was designed for 0.2 V.
 
 Bias
 ----
@@ -342,3 +352,89 @@ Benches
   the trip_fall fault's 30 runs of the trip bench (60 to 124 s each with the fault planted)
   took 22.5 minutes on their own. Most of a trip run is its 29 operating points at about 3 s
   each. signoff/pending lists the overrun as ci_time.
+
+Benches that carry their solution
+---------------------------------
+
+The sign-off at b2b4f2d cost about 100 CPU minutes, most of it in operating points. Under
+``ngbehavior=hsa`` each operating point of the whole monitor starts from junction
+initialisation and takes 600 to 1,400 Newton iterations (605 to 1,324 at ss_cold, sample 1,
+counted with ``rusage``), while a time point of a transient takes 3 to 12. The trip searches
+now run on ramps, and each operating point that remains is solved with KLU.
+
+- **KLU.** The sparse solver spent about 1.9 ms an iteration on the 3,346 equations of the
+  monitor and KLU about 1.0 ms, for the same iteration counts. The figures of the delay,
+  dip, idd, startup, loop and cycle benches at the three corners did not move with KLU,
+  except the trip delay, by 0.02 us, through the falling trip that placed its step
+  (``signoff sim`` of those benches with and without ``klu`` in the options). The model
+  bench's decks name the sparse solver, because KLU breaks ``.noise``.
+- **Operating-point options.** We counted iterations of single operating points under
+  ``gminfactor``, ``gminsteps=0``, ``noopiter`` and ``srcsteps``. None helped at every point:
+  ``gminfactor=100`` doubled the count at 27 C (605 to 1,364), and source stepping alone
+  once converged to a state with CMP at 0.31 V where the monitor is released at 1.70 V. The
+  benches keep ngspice's default algorithm.
+- **Lag of a falling ramp.** Near balance the comparator lags a falling supply ramp. At
+  ss_cold, sample 1, with TEST high, ramps of 20, 5 and 1.25 V/s crossed 1.213, 0.537 and
+  0.234 mV below the operating points' trip, and the rising ramps 0.824, 0.350 and 0.143 mV
+  above it. The lag goes as c*rate^p, and three ramps at the three corners gave p from 0.58 to
+  0.69 (ratios of successive lags of 2.23 to 2.60). The falling trips are therefore read on
+  ramps of 5 and 1.25 V/s and extrapolated to zero rate with p = 0.6, which adds 0.18 to
+  0.24 mV to the slower crossing over the 30 samples of the sign-off. A p off by 0.05 moves
+  the figure by about 25 uV. Aitken's extrapolation from three ramps fits p in every run, but
+  it multiplies the error of the slowest crossing by about 3.5, and a third ramp costs a
+  transient.
+- **A trip read inside the monitor's own switching.** As CMP switches, the comparator's
+  output stage and logic draw a current spike that dips VDD behind the bench's 10 ohm by up to
+  0.7 mV for a few hundred ns. b2b4f2d read the rising trip as VDD at the crossing of CMP,
+  and in 6 of its 30 trip runs that point fell inside the dip, 0.23 to 0.68 mV low (ff_hot
+  samples 2, 4, 5, 8 and 9 and tt sample 9, in the rise.txt of a sign-off run of b2b4f2d). At
+  ff_hot, sample 1, the falling ramps read the trip as VDD at the crossing 0.4 mV apart, and
+  the slower one below the faster, for the same reason. Both trips are now read at the
+  source, behind the 10 ohm, which adds the idle drop of 9 to 12 uV.
+- **Stepping over the comparator's edge.** With steps of 10 to 30 us the solver stepped the
+  comparator's output from 0.9 V to 0.06 V in one 24 us step and the crossing read 56 uV off
+  (ramp of 5 V/s at 27 C, ss_cold, sample 2: 1.601556 V against 1.601500 V with steps of 5 us
+  and less). The harness holds the steps near 10 uV of supply while the comparator's output
+  lies between 0.1 and 0.75 of VDD, through a sine whose truncation error the solver must
+  follow (VNEAR), and the search fails a run whose time step across a crossing spans more
+  than 20 uV of supply. The trip bench's measurement applies the same bound to the rising
+  trip. Across the crossings of the sign-off the step was 0.02 to 12 uV.
+- **History between ramps.** Two ramps in one transient, with a return to 1.70 V between
+  them, saved an operating point, but the second ramp read up to 50 uV off unless the supply
+  was held 300 us at 1.70 V first. The reset and release that such a return sets off cost as
+  many iterations as an operating point. Each ramp is now its own transient from an operating
+  point at 1.70 V, stopped as CMP falls.
+- **Two operating points in one.** Through the 10 ohm, the crowbar current of the
+  comparator's output inverters near balance gives an operating point two solutions over a
+  few tens of uV (at tt, code 17, CMP read high, low, low, high and low at 5 uV steps), and
+  the solver's path picks one. At ff_hot, b2b4f2d's bisection of 13 steps over 1.575 to
+  1.625 V read 1.59879 V at sample 2, where one of 15 steps over 1.590 to 1.606 V reads
+  1.598715 V, and one at the pin with the source resistance at 1 mOhm 1.598655 V. Against
+  such pin bisections plus the idle drop, the ramps read 13 to 29 uV high at tt and ff_hot
+  (10 samples each, scratch decks built from the run folders of ``signoff sim
+  signoff/wadrail.toml trip --corner tt,ss_cold,ff_hot``). The trim bench forces the supply
+  at the pin (below).
+- **The trim code lost after the search.** The first ramp version of the trip bench set the
+  code with ``alter`` and left the level sources at the search's last trial, so 15 of the 30
+  runs measured the code above the one found, 3 mV high. The search loop now ends with a
+  pass of weight 0 that sets the pins to the code found.
+- **Chatter with TEST high.** With TEST high and the supply crossing slowly, GOOD oscillates
+  between the rails for 0.1 to 0.2 us at about 40 MHz at each crossing of the comparator
+  (scratch decks of the trip bench at ss_cold, sample 1). The comparator's output node lingers
+  at the first inverter's threshold and the inverter chain, coupled back to that node, rings.
+  In normal use the hysteresis switch ends it, and no row fails, but each such crossing cost
+  about 300 time points, so the ramps run with TEST low. The comparator's output stage has
+  no hysteresis of its own, which a later revision of the drawn comparator can add.
+- **Trim bench.** The trim bench reads the ratio of every tap from one operating point, with
+  nets t00 to t31 of the extracted divider, and starts each code at the supply that puts its
+  tap at the level of the last code's trip. From there it steps away 10 uV, doubling each
+  time, until it holds both states, and bisects to 10 uV. Every code took two operating
+  points, 65 a run against 87 to 101. It forces the supply at the pin (RSUP at 1 mOhm), as a
+  tester does with its sense, because through 10 ohm the two solutions above moved b2b4f2d's
+  trips by up to 49 uV between solvers. The trips lie 3 to 64 uV below b2b4f2d's, and
+  trim_range and trim_step moved by at most 0.035 mV. ``option gminfactor=100`` raised the
+  iterations of a run by 5 to 6% and is not used.
+- **Table sweep.** Each of the 144 ngspice runs of the gm/ID sweep spent 3.6 s loading the
+  kit's library and 0.3 s sweeping. One run a device and corner now sweeps all 24 lengths and
+  source-body voltages, with shared gate and drain sources, in 5.5 s on six workers against
+  about 2 minutes on eight, and the tables agree with the old ones to 5.4e-5 of each value.
