@@ -16,21 +16,32 @@ from model import trip  # noqa: E402
 TABLE_TEMPERATURES = (-40, 85, 25)  # start, stop and step of the comparator-alone sweep, C
 TRIM_TEMP = 27
 NOISE_SWEEP = "dec 10 0.1 1e8"
-WINDOW_HALF_UV = 2000
-WINDOW_STEPS = 8  # 15.6 uV
+HOLD = 1e-5  # s, reset before the first step of the trim search
+STEP = 0.01  # s, one step of the trim search, long enough to settle as an operating point
+MAX_STEP = 0.0025  # s
+RESTART = 1e-6  # s; a pause 0.1 us after a change did not always shorten the step
+WINDOW_HALF_UV = 125  # the model agrees with the transistors to about 10 uV
+WINDOW_STEPS = 4  # 15.6 uV
 WIDE = (0, 300000, 12)  # 73 uV
 # A failed gmin stepping that ends in true gmin or source stepping still gives a true operating
-# point. Once source stepping fails too, ngspice silently falls back on a transient one.
+# point. Once source stepping fails too, ngspice silently falls back on a transient one. KLU
+# skips an analysis with a nodeset on a node that has no diagonal entry, and says so only in a
+# warning.
 FAILURES = re.compile(r"^\s*(error|fatal)|aborted|too many iterations|source stepping failed|"
                       r"transient op|singular matrix|timestep too small|no such vector|"
-                      r"not available", re.IGNORECASE)
+                      r"not available|cannot create a new element", re.IGNORECASE)
+
+# A pause of a transient reports the error text that a failed Newton attempt left behind, even
+# when gmin stepping then found the initial operating point, so that text alone is no failure.
+STALE = re.compile(r"doAnalyses: too many iterations without convergence", re.IGNORECASE)
 
 TAPS = [f"v(xdiv.t{code:02d})" for code in range(trip.CODES)]
 ANALOG_NETS = {"vref", "refs", "ibn_cmp", "bias_ok", "loop", "ibn_tmr", "ibp_tmr"}
 LOOP_STATE = ["good", "cmp", "hs", "xcmp.out", "xcmp.n1", "xcmp.n2", "xcmp.n3", "xcmp.ng"]
-SET_BY_CODE = re.compile(r"xdec\.|xdiv\.|sel_n|trim|tap$|l[0-4]$|t[0-4]s$")
+PINS = ["vdd", "test"] + [f"trim{bit}" for bit in reversed(range(trip.BITS))]
 BLOCK_VECTORS = ["v(vdd)", "i(vdiv)", "v(xdiv.hys)", "v(tapc)", "v(vref)", "v(cmp)"] + TAPS
 HIGHEST_CODE = trip.CODES - 1
+RELEASE_STEP = trip.BITS + 1  # the search transient's last step, TEST low at RELEASE
 RELEASE = 1.75  # V, above the rising trip of every code
 
 
@@ -75,11 +86,11 @@ RTEST TESTS TEST 10k
 """
 
 
-def block_circuit(header, netlist):
+def block_circuit(header, netlist, solver="sparse"):
     return f"""\
 .include {header}
 .include {netlist}
-.options sparse
+.options {solver}
 
 {supply_and_levels()}VLGOOD LGOOD 0 dc 0
 VLHS LHS 0 dc 0
@@ -122,12 +133,13 @@ def trip_circuit(header, netlist):
     return f"""\
 .include {header}
 .include {netlist}
-.options sparse
+.options klu
 
 {supply_and_levels()}
 * MONITOR CORE
 * Wired as in the top level, so GOOD drives the decoder and the hysteresis loop is closed.
-* The wire capacitors of the top level are left out, because only operating points run here.
+* The wire capacitors of the top level are left out. The trim search reads each step of its
+* transient after 10 ms, long after the loop has settled.
 XCMP TAP VREF IBN_CMP BIAS_OK GOOD CMP VDD 0 wadrail_comparator
 XBIAS VDD 0 IBN_CMP IBN_TMR IBP_TMR BIAS_OK LOOP LOOP wadrail_bias
 XDEC TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST GOOD {selects()} HS VDD 0 wadrail_trimdec
@@ -143,8 +155,18 @@ def settle_control(temp):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* BALANCE POINT
 dc temp {temp} {temp} 1
 wrdata nodes.txt all
+
+* COMPARATOR RELEASED
+* TAP at code 16 drives the comparator well above its threshold, as in the released monitor.
+alter rtapl = 1
+alter rtapf = 1e15
+alter vsup dc = {RELEASE}
+dc temp {temp} {temp} 1
+wrdata released_loop.txt vdd {" ".join(LOOP_STATE)}
 .endc
 """
 
@@ -155,17 +177,60 @@ def levels(code, test):
     return "\n".join(lines) + "\n"
 
 
-def state_control(code, test, supply, temp, name):
+def step_end(step):
+    """End of a step of the trim search in seconds; step 0 is the reset before the first."""
+    return HOLD + step * STEP
+
+
+def restart():
+    """After a change of the sources the transient would go on with the step that it last
+    took, up to MAX_STEP, and one long implicit step across the change can carry the loop
+    straight to its other state. A pause shortly after the change is a breakpoint, so the
+    steps start short again."""
     return f"""\
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{levels(code, test)}alter vsup dc = {supply}
-dc temp {temp} {temp} 1
-wrdata {name} all
-.endc
+let next = time[length(time) - 1] + {RESTART:.0e}
+set next = "$&next"
+delete all
+stop when time > $next
+resume
+delete all
 """
+
+
+def search_control():
+    lines = [f"""\
+* POWER-UP, TRIM SEARCH AND RELEASE
+* One transient carries the monitor's state from the reset at the highest code through the
+* five steps and on to the release at the code found. The pins hold the highest code through
+* power-up, so GOOD is low at 1.600 V with or without hysteresis. Each step sets its bit and
+* drops it again when CMP is low at the end.
+option temp={TRIM_TEMP} noinit
+{levels(HIGHEST_CODE, 1)}alter vsup dc = {trip.FORCED_SUPPLY}
+stop when time > {step_end(0):.6e}
+tran 1e-06 {step_end(RELEASE_STEP + 1):.6e} 0 {MAX_STEP:.6e}
+let code = 0
+"""]
+    for step in range(1, trip.BITS + 1):
+        bit = trip.BITS - step
+        change = levels(1 << bit, 1).splitlines()[1:] if step == 1 else [f"alter vl{bit} dc = 1"]
+        lines.append("\n".join(change) + f"""
+{restart()}stop when time > {step_end(step):.6e}
+resume
+let last = length(time) - 1
+if v(cmp)[last] < 0.5*v(vdd)[last]
+  alter vl{bit} dc = 0
+else
+  let code = code + {1 << bit}
+end
+""")
+    lines.append(f"""alter vltest dc = 0
+alter vsup dc = {RELEASE}
+{restart()}stop when time > {step_end(RELEASE_STEP):.6e}
+resume
+delete all
+wrdata search.txt {" ".join(PINS + LOOP_STATE + ["tap"])}
+""")
+    return "".join(lines)
 
 
 def bisection_step(temp):
@@ -217,26 +282,31 @@ wrdata noise_tap.txt onoise_spectrum
 """
 
 
-def fall_control(temp, window, code):
-    low, high, steps = window
+def fall_control(temp, windows):
+    lows = " ".join(str(low) for low, _ in windows)
+    highs = " ".join(str(high) for _, high in windows)
     lines = [f"""\
-.control
-set num_threads=1
-
 * FALLING TRIP AT THE CORNER TEMPERATURE
-* Normal use, TEST low. The bisection counts uV above 1.45 V and searches again over 1.45 V
-* to 1.75 V when the trip ends on an edge of its window.
-{levels(code, 0)}set low = {low}
-set high = {high}
+* Normal use, TEST low, at the code found. The bisection counts uV above 1.45 V in a window
+* around the model's trip at that code, and searches again over 1.45 V to 1.75 V when the
+* trip ends on an edge of the window.
+compose lows values {lows}
+compose highs values {highs}
+let low = lows[code]
+let high = highs[code]
+set low = "$&low"
+set high = "$&high"
+set window_low = "$&low"
+set window_high = "$&high"
 """]
-    lines.extend(bisection_step(temp) for _ in range(steps))
+    lines.extend(bisection_step(temp) for _ in range(WINDOW_STEPS))
     wide_low, wide_high, wide_steps = WIDE
     lines.append(f"""\
 set wide = 0
-if $low eq {low}
+if $low eq $window_low
   set wide = 1
 end
-if $high eq {high}
+if $high eq $window_high
   set wide = 1
 end
 if $wide eq 1
@@ -247,17 +317,20 @@ end
     for _ in range(wide_steps):
         step = bisection_step(temp).replace("\n", "\n  ").rstrip(" ")
         lines.append(f"if $wide eq 1\n  {step}end\n")
-    lines.append('echo "window $wide low $low high $high" > fall.txt\n.endc\n')
+    lines.append('echo "window $wide low $low high $high" > fall.txt\n')
     return "".join(lines)
 
 
+def trip_control(temp, windows):
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n\n"
+            + search_control() + "\n" + fall_control(temp, windows) + ".endc\n")
+
+
 def window_around(trip_v):
-    """Bisection window in uV above 1.45 V, centred on the model's trip."""
+    """Bisection window in uV above 1.45 V, centred on the model's trip and moved inside WIDE."""
     centre = round((trip_v - 1.45) * 1e6)
-    low, high = centre - WINDOW_HALF_UV, centre + WINDOW_HALF_UV
-    if low <= WIDE[0] or high >= WIDE[1]:
-        return WIDE
-    return low, high, WINDOW_STEPS
+    low = min(max(centre - WINDOW_HALF_UV, WIDE[0]), WIDE[1] - 2 * WINDOW_HALF_UV)
+    return low, low + 2 * WINDOW_HALF_UV
 
 
 def deck(title, circuit, control, nodesets=""):
@@ -273,11 +346,16 @@ def run(folder, name, text):
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
-    lines = log.read_text(errors="replace").splitlines()
-    failed = [line for line in lines if FAILURES.search(line)]
+    failed = failures(log.read_text(errors="replace").splitlines())
     if result.returncode or failed:
         shown = "; ".join(failed[:3]) or f"exit status {result.returncode}"
         raise BenchError(f"{log}: {shown}")
+
+
+def failures(lines):
+    return [line for index, line in enumerate(lines) if FAILURES.search(line)
+            and not (STALE.search(line) and any("simulation interrupted" in later
+                                                for later in lines[index + 1:index + 3]))]
 
 
 def read_table(path):
@@ -319,25 +397,30 @@ def read_words(path, names):
 
 def nodesets(path, keep=lambda name: True):
     """A .nodeset line for every kept node of an operating point."""
-    table = read_table(path)
-    names = [name for name in table if "#" not in name and name != "temp-sweep" and keep(name)]
+    return table_nodesets(read_table(path), keep, path)
+
+
+def table_nodesets(table, keep=lambda name: True, where="the table"):
+    names = [name for name in table
+             if "#" not in name and name not in ("temp-sweep", "time") and keep(name)]
     if not names:
-        raise BenchError(f"{path} holds no node voltages")
+        raise BenchError(f"{where} holds no node voltages")
     return "".join(f".nodeset v({name})={table[name][0]:.10e}\n" for name in names)
 
 
 def analog(name):
     """Analog nodes of the comparator and the bias. Guesses for the decoder and divider nodes
     would name the wrong code for most points of the trim search, which then converge more
-    slowly than from no guess. The nets of the hysteresis loop take theirs from a solution in
-    the state that the point must keep."""
+    slowly than from no guess. The nets of the hysteresis loop take theirs from the released
+    comparator, the state that every point of the falling trip's bisection keeps where it
+    exists."""
     return (name.startswith(("xcmp.", "xbias.")) or name in ANALOG_NETS) and name not in LOOP_STATE
 
 
-def carried(name):
-    """Nodes that a step of the trim search takes from the step before it: every node that
-    its trial code does not set."""
-    return not SET_BY_CODE.match(name)
+def block_guess(name):
+    """Every node but the divider's. Its nodes solve in the first iteration anyway, and every
+    nodeset costs time at each point of the block deck."""
+    return not name.startswith("xdiv.")
 
 
 def loop_state(name):
@@ -355,21 +438,30 @@ def level(table, name):
     raise BenchError(f"{name} sits at {fraction:.2f} of VDD")
 
 
-def cmp_high(table):
-    return bool(column(table, "cmp")[0] > 0.5 * column(table, "vdd")[0])
-
-
-def read_state(path, code, test, good=None):
-    """Recorded state of the loop, after checking the pins it ran with and, if given, GOOD."""
-    table = read_table(path)
+def check_state(table, code, test, good=None, where=""):
+    """The state of the loop, after checking the pins it ran with and, if given, GOOD."""
     pins = [level(table, "test")] + [level(table, f"trim{bit}")
                                      for bit in reversed(range(trip.BITS))]
     expected = [test] + [code >> bit & 1 for bit in reversed(range(trip.BITS))]
     if pins != expected:
-        raise BenchError(f"{path} ran with TEST and TRIM4 to TRIM0 at {pins}, not {expected}")
+        raise BenchError(f"{where} ran with TEST and TRIM4 to TRIM0 at {pins}, not {expected}")
     if good is not None and level(table, "good") != good:
-        raise BenchError(f"{path} has GOOD {'low' if good else 'high'}")
+        raise BenchError(f"{where} has GOOD {'low' if good else 'high'}")
     return table
+
+
+def search_rows(path):
+    """The reset state, the state at the end of each step of the trim search, and the released
+    state that follows."""
+    table = read_table(path)
+    time = column(table, "time")
+    rows = []
+    for step in range(RELEASE_STEP + 1):
+        after = np.flatnonzero(time > step_end(step))
+        if not len(after):
+            raise BenchError(f"{path} ends at {time[-1]:.6g} s, before step {step} ends")
+        rows.append({name: values[after[0]:after[0] + 1] for name, values in table.items()})
+    return rows
 
 
 # BLOCK RESULTS
@@ -455,34 +547,38 @@ def model_figures(folder, temp):
     }, steps
 
 
-def transistor_search(folder, simulate=None):
+def fall_at_code(folder, code):
+    """The model's falling trip at the corner temperature for any code, to centre the
+    transistors' bisection on the code that their own search found."""
+    corner = read_table(folder / "blocks_corner.txt")
+    return trip.falling_trip(vref_at(corner), offset_at(corner),
+                             trip.tap_ratio(divider_at(corner), code))
+
+
+def transistor_search(folder):
     """Code that the transistor search found, and its steps as (trial code, CMP high).
 
-    With simulate, each step runs before it is read, from the state that the step before it
-    left. The first step starts from the reset state after power-up.
+    The rows are the states at the end of the reset, of each step and of the release. CMP must
+    have settled on a rail at the end of every step, and the monitor must release.
     """
-    read_state(folder / "reset.txt", HIGHEST_CODE, 1, good=0)
-    previous = folder / "reset.txt"
+    path = folder / "search.txt"
+    reset, *ends, released = search_rows(path)
+    check_state(reset, HIGHEST_CODE, 1, good=0, where=f"{path}, reset,")
     code = 0
     steps = []
-    for step in range(1, trip.BITS + 1):
+    for step, row in enumerate(ends, 1):
         trial = code | 1 << (trip.BITS - step)
-        path = folder / f"search{step}.txt"
-        if simulate:
-            simulate(path, trial, previous)
-        high = cmp_high(read_state(path, trial, 1))
+        high = bool(level(check_state(row, trial, 1, where=f"{path}, step {step},"), "cmp"))
         if high:
             code = trial
         steps.append((trial, high))
-        previous = path
+    if level(check_state(released, code, 0, good=1, where=f"{path}, release,"), "cmp") != 1:
+        raise BenchError(f"{path}, release, has CMP low")
     return code, steps
 
 
 def transistor_figures(folder):
     code, steps = transistor_search(folder)
-    released = read_state(folder / "released.txt", code, 0, good=1)
-    if not cmp_high(released):
-        raise BenchError("released.txt has CMP low")
     fall = read_words(folder / "fall.txt", {"low": 1, "high": 1})
     low, high = fall["low"][0], fall["high"][0]
     if not 0 < high - low <= 100:
@@ -534,44 +630,26 @@ def main():
 
     # A first operating point gives nodesets, without which every later point of this circuit
     # starts gmin stepping and costs several times as long.
-    run(folder, "settle", deck("Wadrail model: balance point for nodesets",
-                               block_circuit(header, netlist), settle_control(temp)))
+    run(folder, "settle", deck("Wadrail model: balance point and released comparator",
+                               block_circuit(header, netlist, "klu"), settle_control(temp)))
     run(folder, "blocks", deck("Wadrail model: divider and comparator apart",
                                block_circuit(header, netlist), blocks_control(temp),
-                               nodesets(folder / "nodes.txt")))
+                               nodesets(folder / "nodes.txt", block_guess)))
     model, steps = model_figures(folder, temp)
 
     # TRANSISTORS
-    # Each operating point keeps the state of the hysteresis loop that its nodesets hold, as
-    # long as that state exists there. The trim search on a tester starts in reset, and every
-    # step starts from the state that the step before it left, so each step runs in a session
-    # of its own.
-    def trip_deck(title, control, sets):
-        return deck(f"Wadrail model: {title}", trip_circuit(header, netlist), control, sets)
-
-    def search_step(path, trial, previous):
-        run(folder, path.stem, trip_deck(
-            f"trim search, trial code {trial}",
-            state_control(trial, 1, trip.FORCED_SUPPLY, TRIM_TEMP, path.name),
-            nodesets(previous, carried)))
-
-    # power-up and trim search
-    # The pins hold the highest code through power-up, so GOOD is low at 1.600 V with or
-    # without hysteresis.
-    guesses = nodesets(folder / "nodes.txt", analog)
-    run(folder, "reset", trip_deck("reset state after power-up", state_control(
-        HIGHEST_CODE, 1, trip.FORCED_SUPPLY, TRIM_TEMP, "reset.txt"), guesses))
-    code, _ = transistor_search(folder, search_step)
-
-    # falling trip in normal use
-    # The loop's nets start every point of the bisection from a released solution, and a point
-    # below the falling trip has none, so it falls to reset.
-    run(folder, "released", trip_deck("released state", state_control(
-        code, 0, RELEASE, temp, "released.txt"), guesses))
-    read_state(folder / "released.txt", code, 0, good=1)
-    run(folder, "fall", trip_deck("falling trip in normal use", fall_control(
-        temp, window_around(model["fall_v"]), code),
-        guesses + nodesets(folder / "released.txt", loop_state)))
+    # The trim search on a tester starts in reset, and every step starts from the state that
+    # the step before it left, which one transient carries. The falling trip is then bisected
+    # by operating points, each from the released comparator's loop nets, so that a point below
+    # the trip falls to reset.
+    loop = read_table(folder / "released_loop.txt")
+    if level(loop, "good") != 1 or level(loop, "cmp") != 1:
+        raise BenchError("released_loop.txt has the comparator low")
+    windows = [window_around(fall_at_code(folder, code)) for code in range(trip.CODES)]
+    run(folder, "trip", deck("Wadrail model: trim search from reset, release and falling trip",
+                             trip_circuit(header, netlist), trip_control(temp, windows),
+                             nodesets(folder / "nodes.txt", analog)
+                             + table_nodesets(loop, loop_state)))
     transistors, transistor_steps = transistor_figures(folder)
 
     figures = {"trip_err_mv": abs(model["fall_v"] - transistors["transistor_fall_v"]) * 1e3}

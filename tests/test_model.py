@@ -170,20 +170,41 @@ def test_trip_netlist_wires_the_blocks_directly():
         assert not {"TAP", "GOOD", "HS"} & set(fields[1:3]), fields
 
 
-def test_search_step_is_one_point_with_test_high_and_the_trial_code():
-    control = bench.state_control(12, 1, 1.6, 27, "search3.txt")
-    for line in ["alter vltest dc = 1", "alter vl4 dc = 0", "alter vl3 dc = 1", "alter vl2 dc = 1",
-                 "alter vl1 dc = 0", "alter vl0 dc = 0", "alter vsup dc = 1.6"]:
-        assert line in control
-    assert control.count("dc temp 27 27 1") == 1
+def test_search_is_one_transient_from_reset():
+    control = bench.search_control()
+    lines = control.splitlines()
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert not [line for line in lines if line.split()[:1] in (["op"], ["dc"], ["reset"])]
+    stops = [line for line in lines if line.startswith("stop when time >")]
+    assert stops[0] == f"stop when time > {bench.step_end(0):.6e}"
+    assert stops[1::2] == ["stop when time > $next"] * (trip.BITS + 1)
+    assert stops[2::2] == [f"stop when time > {bench.step_end(step):.6e}"
+                           for step in range(1, bench.RELEASE_STEP + 1)]
+    assert lines.count("resume") == len(stops) - 1
+    reset, *steps = control.split("\nstop when time > $next\n")
+    before, first = reset.split("\ntran ")
+    for line in ["option temp=27 noinit", "alter vltest dc = 1", "alter vl4 dc = 1",
+                 "alter vl0 dc = 1", "alter vsup dc = 1.6"]:
+        assert line in before
+    for line in ["alter vl4 dc = 1", "alter vl3 dc = 0", "alter vl0 dc = 0"]:
+        assert line in first
+    # each later step drops the bit before on CMP low, then sets its own
+    for bit, text in zip(reversed(range(trip.BITS - 1)), steps):
+        assert f"alter vl{bit + 1} dc = 0" in text and f"alter vl{bit} dc = 1" in text
+        assert "vltest" not in text
+    assert "alter vltest dc = 0" in steps[-2] and f"alter vsup dc = {bench.RELEASE}" in steps[-2]
 
 
 def test_falling_trip_runs_in_normal_use_at_the_found_code():
-    control = bench.fall_control(27.0, bench.window_around(1.600), 15)
-    assert "alter vltest dc = 0" in control
-    assert "vltest dc = 1" not in control
-    assert "alter vl4 dc = 0" in control and "alter vl0 dc = 1" in control
-    assert control.count("dc temp 27.0 27.0 1") == bench.WINDOW_STEPS + bench.WIDE[2]
+    windows = [bench.window_around(1.6 - 0.003 * (code - 15)) for code in range(trip.CODES)]
+    control = bench.trip_control(27.0, windows)
+    fall = control[control.index("FALLING TRIP"):]
+    assert "vltest" not in fall and "alter vl" not in fall
+    assert control.index("alter vltest dc = 0") < control.index("dc temp")
+    assert fall.count("dc temp 27.0 27.0 1") == bench.WINDOW_STEPS + bench.WIDE[2]
+    lows = next(line for line in fall.splitlines() if line.startswith("compose lows"))
+    assert lows.split()[3:] == [str(low) for low, _ in windows]
+    assert "let low = lows[code]" in fall
 
 
 def between_blocks(circuit):
@@ -199,21 +220,18 @@ def test_no_source_or_element_drives_a_net_between_blocks():
     circuit = bench.trip_circuit("header", "cells")
     nets = between_blocks(circuit)
     assert {"tap", "good", "hs", "ibn_cmp", "bias_ok", "sel_n0"} <= nets
-    state = CASES / "model_tt"
-    decks = [bench.deck("search", circuit, bench.state_control(8, 1, 1.6, 27, "s.txt"),
-                        bench.nodesets(state / "search1.txt", bench.carried)),
-             bench.deck("fall", circuit, bench.fall_control(27.0, (148000, 152000, 8), 15),
-                        bench.nodesets(state / "released.txt", bench.loop_state))]
-    for text in decks:
-        netlist, control = text.split(".control")
-        assert ".nodeset v(good)=" in text and ".ic" not in text.lower()
-        for line in netlist.splitlines():
-            fields = line.lower().split()
-            if not fields or fields[0][0] in "*.x":
-                continue
-            assert not nets & set(fields[1:3]), line
-        altered = {line.split()[1] for line in control.splitlines() if line.startswith("alter")}
-        assert altered <= {"vsup", "vltest", "vl4", "vl3", "vl2", "vl1", "vl0"}, altered
+    loop = bench.read_table(CASES / "model_tt" / "released_loop.txt")
+    text = bench.deck("trip", circuit, bench.trip_control(27.0, [(148000, 148250)] * trip.CODES),
+                      bench.table_nodesets(loop, bench.loop_state))
+    netlist, control = text.split(".control")
+    assert ".nodeset v(good)=" in text and ".ic" not in text.lower()
+    for line in netlist.splitlines():
+        fields = line.lower().split()
+        if not fields or fields[0][0] in "*.x":
+            continue
+        assert not nets & set(fields[1:3]), line
+    altered = {line.split()[1] for line in control.splitlines() if line.startswith("alter")}
+    assert altered <= {"vsup", "vltest", "vl4", "vl3", "vl2", "vl1", "vl0"}, altered
 
 
 def test_guesses_leave_the_hysteresis_loop_free():
@@ -223,16 +241,42 @@ def test_guesses_leave_the_hysteresis_loop_free():
         assert not bench.analog(name), name
 
 
-def test_a_search_step_carries_every_node_that_its_code_leaves_alone():
-    for name in ["good", "cmp", "hs", "xcmp.out", "xcmp.n1", "xcmp.vs", "xbias.nr", "loop", "test"]:
-        assert bench.carried(name), name
-    for name in ["tap", "xdiv.t05", "xdiv.hys", "xdec.a0", "sel_n3", "trim2", "l3", "t4s"]:
-        assert not bench.carried(name), name
+def test_block_guesses_leave_out_the_divider():
+    for name in ["xcmp.vs", "xbias.nr", "xdec.a0", "sel_n3", "tapc", "good", "servo"]:
+        assert bench.block_guess(name), name
+    for name in ["xdiv.t05", "xdiv.hys", "xdiv.x12.x0.rb"]:
+        assert not bench.block_guess(name), name
+
+
+def test_a_pause_after_gmin_stepping_is_no_failure():
+    stale = ["1 : condition met: stop  when time > 1e-05",
+             "doAnalyses: Too many iterations without convergence", "tran simulation interrupted"]
+    assert bench.failures(stale) == []
+    failed = ["doAnalyses: Too many iterations without convergence", " tran simulation(s) aborted"]
+    assert bench.failures(failed) == failed
+    assert bench.failures(["Error: no such vector v(cmp)"])
 
 
 # SIMULATION OUTPUTS
-# tests/cases/model_tt holds the outputs of one run of the model bench at tt, sample 1
-# (signoff sim signoff/wadrail.toml model --corner tt), cut to the columns that the bench reads.
+# tests/cases/model_tt holds the tables of one run of the model bench at tt, sample 1
+# (signoff sim signoff/wadrail.toml model --corner tt --samples 5), without its decks, logs
+# and nodes.txt.
+
+def edit_row(path, row, **values):
+    """Set columns of one data row of a wrdata table, named as in its header."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    fields = lines[row + 1].split()
+    for name, value in values.items():
+        fields[names.index(name)] = f"{value:.10e}"
+    lines[row + 1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def row_of_step(path, step):
+    time = bench.read_table(path)["time"]
+    return int(np.flatnonzero(time > bench.step_end(step))[0])
+
 
 def test_recorded_blocks_predict_the_recorded_transistor_trip(tmp_path):
     folder = tmp_path / "run"
@@ -248,21 +292,16 @@ def test_recorded_blocks_predict_the_recorded_transistor_trip(tmp_path):
     assert (folder / "model_noise_density.txt").is_file()
 
 
-def test_each_search_step_starts_from_the_step_before_it(tmp_path):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    shutil.copy(CASES / "model_tt" / "reset.txt", folder)
-    calls = []
-
-    def simulate(path, trial, previous):
-        calls.append((path.name, trial, previous.name))
-        shutil.copy(CASES / "model_tt" / path.name, path)
-
-    code, steps = bench.transistor_search(folder, simulate)
-    assert code == 15
-    assert calls == [("search1.txt", 16, "reset.txt"), ("search2.txt", 8, "search1.txt"),
-                     ("search3.txt", 12, "search2.txt"), ("search4.txt", 14, "search3.txt"),
-                     ("search5.txt", 15, "search4.txt")]
+def test_each_search_step_is_read_at_its_end_in_one_transient():
+    path = CASES / "model_tt" / "search.txt"
+    time = bench.read_table(path)["time"]
+    assert np.all(np.diff(time) > 0)
+    rows = bench.search_rows(path)
+    codes = [sum(bench.level(row, f"trim{bit}") << bit for bit in range(trip.BITS)) for row in rows]
+    assert codes == [31, 16, 8, 12, 14, 15, 15]
+    assert [bench.level(row, "test") for row in rows] == [1] * 6 + [0]
+    for step, row in enumerate(rows):
+        assert bench.step_end(step) < row["time"][0] < bench.step_end(step) + bench.MAX_STEP
 
 
 @pytest.mark.parametrize("name", ["blocks_trim.txt", "noise_tap.txt", "shorted_corner.txt"])
@@ -301,35 +340,50 @@ def test_table_without_a_tap_fails():
 def test_search_step_at_the_wrong_code_fails(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "model_tt", folder)
-    shutil.copy(CASES / "model_search_wrong_trial.txt", folder / "search3.txt")
-    with pytest.raises(bench.BenchError, match="TRIM4 to TRIM0"):
+    path = folder / "search.txt"
+    edit_row(path, row_of_step(path, 3), trim2=0.0)
+    with pytest.raises(bench.BenchError, match="step 3, ran with TEST and TRIM4 to TRIM0"):
         bench.transistor_figures(folder)
-    (folder / "search3.txt").unlink()
+    path.unlink()
     with pytest.raises(bench.BenchError, match="missing"):
+        bench.transistor_figures(folder)
+
+
+def test_search_that_stops_early_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "model_tt", folder)
+    path = folder / "search.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:row_of_step(path, 4) + 1]) + "\n")
+    with pytest.raises(bench.BenchError, match="before step 4 ends"):
         bench.transistor_figures(folder)
 
 
 def test_search_from_a_released_start_fails(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "model_tt", folder)
-    shutil.copy(CASES / "model_reset_high.txt", folder / "reset.txt")
-    with pytest.raises(bench.BenchError, match="GOOD high"):
+    path = folder / "search.txt"
+    edit_row(path, row_of_step(path, 0), good=1.6)
+    with pytest.raises(bench.BenchError, match="reset, has GOOD high"):
         bench.transistor_figures(folder)
 
 
-def test_falling_trip_from_a_reset_start_fails(tmp_path):
+def test_release_that_stays_in_reset_fails(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "model_tt", folder)
-    shutil.copy(CASES / "model_released_low.txt", folder / "released.txt")
-    with pytest.raises(bench.BenchError, match="GOOD low"):
+    path = folder / "search.txt"
+    edit_row(path, row_of_step(path, bench.RELEASE_STEP), good=0.0)
+    with pytest.raises(bench.BenchError, match="release, has GOOD low"):
         bench.transistor_figures(folder)
 
 
-def test_logic_level_between_the_rails_fails(tmp_path):
-    table = bench.read_table(CASES / "model_tt" / "released.txt")
-    table["good"] = 0.5 * table["vdd"]
-    with pytest.raises(bench.BenchError, match="sits at 0.50 of VDD"):
-        bench.level(table, "good")
+def test_step_that_has_not_settled_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "model_tt", folder)
+    path = folder / "search.txt"
+    edit_row(path, row_of_step(path, 2), cmp=0.8)
+    with pytest.raises(bench.BenchError, match="cmp sits at 0.50 of VDD"):
+        bench.transistor_figures(folder)
 
 
 def test_unfinished_bisection_fails(tmp_path):
@@ -341,8 +395,9 @@ def test_unfinished_bisection_fails(tmp_path):
 
 
 def test_window_follows_the_model():
-    low, high, steps = bench.window_around(1.600)
-    assert (low, high) == (148000, 152000)
-    assert (high - low) / 2 ** steps < 20
-    assert bench.window_around(1.449) == bench.WIDE
+    low, high = bench.window_around(1.600)
+    assert (low, high) == (149875, 150125)
+    assert (high - low) / 2 ** bench.WINDOW_STEPS < 20
+    assert bench.window_around(1.449) == (0, 250)
+    assert bench.window_around(1.751) == (299750, 300000)
     assert math.isclose(1.45 + (low + high) * 0.5e-6, 1.600)
