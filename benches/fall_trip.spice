@@ -1,7 +1,8 @@
 * Falling trip in normal use, for decks that include it between their own control sections.
 * VSWEEP alone drives the supply, so the deck's own supply must hold 0 V in transients. The deck
 * sets the vector fall_guess (V), the expected trip, and may set the variable fall_name, the name
-* written to static.txt (fall_v). The trip is also left in the vector fall_v.
+* written to static.txt (fall_v). The trip is also left in the vector fall_v, and the lag
+* correction in the vector correction.
 *
 * Each ramp starts from an operating point at 1.70 V with TEST low, above any rising trip that
 * the rows accept, so that the monitor is released. The supply then drops in 20 us to the ramp's
@@ -10,8 +11,12 @@
 * 1.25 V/s). The trip is read on ramps of 5 and 1.25 V/s, and the lag is extrapolated to zero
 * rate with p = 0.6: trip = slow + (slow - fast)/(4^0.6 - 1). The slow ramp starts 1.2 mV above
 * the fast one's crossing, four of its own lags. Both trips are read at the source, behind the
-* bench's 10 ohm, because the monitor's own switching current dips VDD by up to 0.4 mV just as
+* bench's 10 ohm, because the monitor's own switching current dips VDD by up to 0.7 mV just as
 * CMP crosses.
+*
+* A deck that sets the variable fall_lag (V), the lag that an earlier search of the same run
+* found at 1.25 V/s, gets one ramp of 1.25 V/s from 4 mV above fall_guess, and the trip is its
+* crossing plus fall_lag.
 .control
 destroy all
 alter vltest dc = 0
@@ -25,14 +30,19 @@ let rates[1] = 1.25
 let leads = vector(2)
 let leads[0] = 8m
 let leads[1] = 1.2m
+let ramp = 0
+if $?fall_lag
+  let ramp = 1
+  let leads[1] = 4m
+end
+let first = ramp
 let crossing = vector(2)
 let found = vector(3)
 
 * RAMPS
 * A crossing before the first ramp begins means a trip above its start: that ramp then starts
 * again just below the release level.
-let start = fall_guess + leads[0]
-let ramp = 0
+let start = fall_guess + leads[ramp]
 let tries = 0
 while ramp < 2
   let rate = rates[ramp]
@@ -87,19 +97,24 @@ alter @vnear[sin] = [ 0 0 10k ]
 
 * ZERO-RATE EXTRAPOLATION
 * The slower ramp must read the trip higher, by a few tenths of a mV.
-let lag = crossing[1] - crossing[0]
-if lag le 0
-  echo "Error: the ramp of 1.25 V/s reads the trip below the ramp of 5 V/s: $&crossing"
-  quit 1
+if $?fall_lag
+  let correction = $fall_lag
+  unset fall_lag
+else
+  let lag = crossing[1] - crossing[0]
+  if lag le 0
+    echo "Error: the ramp of 1.25 V/s reads the trip below the ramp of 5 V/s: $&crossing"
+    quit 1
+  end
+  if lag gt 1m
+    echo "Error: the ramps of 5 and 1.25 V/s read the trip more than 1 mV apart: $&crossing"
+    quit 1
+  end
+  let correction = lag/(4^0.6 - 1)
 end
-if lag gt 1m
-  echo "Error: the ramps of 5 and 1.25 V/s read the trip more than 1 mV apart: $&crossing"
-  quit 1
-end
-let correction = lag/(4^0.6 - 1)
 let fall_v = crossing[1] + correction
 echo "$name $&fall_v" >> static.txt
-let crossing_uv = (crossing - 1.45)*1e6
+let crossing_uv = (crossing[first,1] - 1.45)*1e6
 let correction_uv = correction*1e6
 echo "$name: crossings $&crossing_uv uV above 1.45 V, correction $&correction_uv uV"
 .endc

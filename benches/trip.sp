@@ -56,7 +56,9 @@ let rise_rate = 20
 
 * UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
 * option temp holds for the rest of the run. The code found puts the trip at 27 C just under
-* 1.600 V, and the codes lie about 3 mV apart.
+* 1.600 V, and the codes lie about 3 mV apart, so the middle code's trip lies within about
+* 1.6 mV of the guess. One ramp of 1.25 V/s reads it, corrected by the lag that the trimmed
+* search found at the corner: at 27 C the lag differs from it by at most 15 uV (ss_cold).
 .control
 option temp=27
 alter vl4 dc = 1
@@ -66,6 +68,7 @@ alter vl1 dc = 0
 alter vl0 dc = 0
 let fall_guess = 1.6 + (15.5 - code)*3m
 set fall_name = untrimmed_v
+set fall_lag = "$&correction"
 .endc
 .include $ROOT/benches/fall_trip.spice
 
