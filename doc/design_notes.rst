@@ -219,15 +219,42 @@ Model
   that wires the R_h switch's gate to GOOD instead of TEST, the transistor search then landed in
   the released state at tt and found the right code, so the fault was missed in 5 of 5
   samples, and caught at ss_cold and ff_hot only. On a tester the search starts in reset and
-  each step starts from the state that the last one left. Each step now runs as its own
-  session, from every node of the previous step's solution except those that the code sets,
-  and the first from a reset solution at 1.600 V with the pins at code 31. The falling trip is
-  bisected in normal use, each point from the released state's loop nets, so that a point
-  below the trip falls to reset. The faulted search then ends at code 0 to 3, and model_trip
-  reads 38 to 43 mV in all 15 samples, while the correct circuit gives the same figures as
-  before at every sample (``signoff sim signoff/wadrail.toml model --corner C --samples 5``, in
-  the project and in a copy with the fault). A run costs 41 to 51 s, and about 60 s when the
-  window misses and the wide search runs.
+  each step starts from the state that the last one left. The trim search is now one
+  transient that starts from the reset operating point at code 31 and steps the code from the
+  control section, reading each step after 10 ms, so every step starts from the state the
+  step before left. The falling trip is bisected in normal use, each point from the released
+  state's loop nets, so that a point below the trip falls to reset. The faulted search ends at
+  code 0 to 3, and model_trip reads 38.1 to 42.9 mV in all 15 samples, while the codes of the
+  correct circuit are unchanged in all 15 (``signoff sim signoff/wadrail.toml model --corner C
+  --samples 5``, in the project and in a copy with the fault).
+- **Model bench cost.** At ss_cold, sample 1, ten ngspice sessions cost 32.3 s, 13.9 s of it
+  in starting ngspice, and the five search sessions each spent about 1.3 s starting for 0.4 s
+  of work. The bench now runs three: the balance point and the released comparator with KLU,
+  the block analyses with the sparse solver that their noise analyses need, and one KLU session
+  for the search, the release and the falling trip. The falling trip is bisected in 4 steps
+  within 125 uV of the model's trip at the transistors' own code, the same grid as the old
+  8 steps over 2 mV. Started together, ``signoff sim signoff/wadrail.toml model --corner
+  ss_cold --samples 2 -j 1`` took 29.5 s and 34.7 s a run at b2b4f2d against 11.6 s and
+  13.1 s. Over 15 samples the codes and the model's figures are unchanged, and two transistor
+  trips moved by one bisection step of 15.5 uV.
+- **Nodesets in every iteration.** Each nodeset adds work to every Newton iteration until the
+  point converges. With nodesets on all 664 nodes an operating point of the block deck cost
+  0.44 s for 7 iterations. The deck now sets every node but the divider's (199), whose nodes
+  converge in the same iterations without them, and a point costs 0.15 s.
+- **KLU and a nodeset without a diagonal.** With KLU, a nodeset on a node that only a source
+  drives (a level node) made ngspice skip the analysis with no more than a warning ("cannot
+  create a new element"). The decks set no such node, and the bench counts that warning as a
+  failure.
+- **A transient step across a change of code.** In the first transient search the planted
+  fault read only 9.1 and 26.9 mV in two tt samples (codes 12 and 7). After each pause the
+  transient went on with its last step, 250 to 500 us, and one implicit step across the change
+  of code carried the loop from reset straight to the released state. A pause 1 us after every
+  change acts as a breakpoint, so the steps start short again; a pause 0.1 us after the change
+  did not always shorten the step.
+- **A stale message at a pause.** When gmin stepping finds a transient's initial operating
+  point, the first pause prints "doAnalyses: Too many iterations without convergence"
+  followed by "tran simulation interrupted", with good data. The bench does not count that
+  pair as a failure, but still counts the message when "aborted" follows.
 - **A recovered gmin stepping read as a failure.** At ff_hot, sample 5, "Dynamic gmin
   stepping failed" was followed by a successful true gmin stepping, and the bench's filter
   flagged it. Only a failed source stepping and the fall-back to a transient operating point
@@ -382,7 +409,9 @@ now run on ramps, and each operating point that remains is solved with KLU.
   0.24 mV to the slower crossing over the 30 samples of the sign-off. A p off by 0.05 moves
   the figure by about 25 uV. Aitken's extrapolation from three ramps fits p in every run, but
   it multiplies the error of the slowest crossing by about 3.5, and a third ramp costs a
-  transient.
+  transient. The untrimmed trip at 27 C is read on one ramp of 1.25 V/s and takes the lag
+  that the trimmed search found at the corner. Read on two ramps of its own at 27 C, that lag
+  differed by at most 10 uV from the corner's (two samples at each corner).
 - **A trip read inside the monitor's own switching.** As CMP switches, the comparator's
   output stage and logic draw a current spike that dips VDD behind the bench's 10 ohm by up to
   0.7 mV for a few hundred ns. b2b4f2d read the rising trip as VDD at the crossing of CMP,
