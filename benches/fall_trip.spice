@@ -41,15 +41,17 @@ let found = vector(3)
 
 * RAMPS
 * A crossing before the first ramp begins means a trip above its start: that ramp then starts
-* again just below the release level.
+* again just below the release level. A time step that spans the crossing by more than 20 uV of
+* supply leaves it unresolved: that ramp runs again with steps eight times shorter.
 let start = fall_guess + leads[ramp]
 let tries = 0
+let fine = 1
 while ramp < 2
   let rate = rates[ramp]
   let ramp_at = 40u
   let stop_at = ramp_at + (start - 1.45)/rate
-  let step_max = 150u/rate
-  let near_hz = rate*3.3k
+  let step_max = 150u/rate/fine
+  let near_hz = rate*3.3k*fine
   alter vsweep dc = 1.70
   alter @vsweep[pwl] = [ 0 1.70 20u 1.70 $&ramp_at $&start $&stop_at 1.45 ]
   alter @vnear[sin] = [ 0 1 $&near_hz ]
@@ -80,16 +82,21 @@ while ramp < 2
     end
     let start = 1.69
   else
-    * a time step that spans the crossing by more than 20 uV of supply leaves it unresolved
     if found[2] gt 20u
       let gap_uv = found[2]*1e6
-      echo "Error: the time step across the crossing at $&rate V/s spans $&gap_uv uV of supply"
-      quit 1
-    end
-    let crossing[ramp] = found[1]
-    let ramp = ramp + 1
-    if ramp lt 2
-      let start = found[1] + leads[ramp]
+      if fine gt 1
+        echo "Error: the time step across the crossing at $&rate V/s spans $&gap_uv uV of supply"
+        quit 1
+      end
+      echo "ramp of $&rate V/s: the time step across the crossing spans $&gap_uv uV, run again"
+      let fine = 8
+    else
+      let crossing[ramp] = found[1]
+      let ramp = ramp + 1
+      let fine = 1
+      if ramp lt 2
+        let start = found[1] + leads[ramp]
+      end
     end
   end
 end

@@ -13,6 +13,12 @@ set wr_singlescale
 set wr_vecnames
 save v(cmp) v(vdd) v(sup)
 
+* FEED
+* The supply is forced as a tester forces it, sensed at the pin, so RSUP drops to 1 mOhm. Through
+* 10 ohm the current that the comparator draws near balance gives two operating points over a
+* few tens of uV of the source, and a slow ramp crosses anywhere between them.
+alter rsup = 1e-3
+
 * TRIM SEARCH AT 27 C AND 1.600 V
 * Each step keeps its bit when CMP is high, as the trim controller does. Each point is its own
 * operating point, at 27 C through dc temp. The pins are set with alter on the level sources,
@@ -55,10 +61,10 @@ let rise_rate = 20
 .include $ROOT/benches/rise_trip.spice
 
 * UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
-* option temp holds for the rest of the run. The code found puts the trip at 27 C just under
-* 1.600 V, and the codes lie about 3 mV apart, so the middle code's trip lies within about
-* 1.6 mV of the guess. One ramp of 1.25 V/s reads it, corrected by the lag that the trimmed
-* search found at the corner: at 27 C the lag differs from it by at most 15 uV (ss_cold).
+* option temp holds for the rest of the run. The codes lie about 3 mV apart, so the middle
+* code's trip lies near the trimmed trip moved by that much a code, within a few mV of drift
+* from the corner's temperature to 27 C. One ramp of 1.25 V/s reads it, corrected by the lag
+* that the trimmed search found at the corner.
 .control
 option temp=27
 alter vl4 dc = 1
@@ -66,7 +72,7 @@ alter vl3 dc = 0
 alter vl2 dc = 0
 alter vl1 dc = 0
 alter vl0 dc = 0
-let fall_guess = 1.6 + (15.5 - code)*3m
+let fall_guess = fall_v + (16 - code)*3m
 set fall_name = untrimmed_v
 set fall_lag = "$&correction"
 .endc

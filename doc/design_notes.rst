@@ -411,15 +411,23 @@ now run on ramps, and each operating point that remains is solved with KLU.
   it multiplies the error of the slowest crossing by about 3.5, and a third ramp costs a
   transient. The untrimmed trip at 27 C is read on one ramp of 1.25 V/s and takes the lag
   that the trimmed search found at the corner. Read on two ramps of its own at 27 C, that lag
-  differed by at most 10 uV from the corner's (two samples at each corner).
+  differed by at most 10 uV from the corner's (two samples at each corner). Its ramp starts
+  4 mV above the trimmed trip moved by 3 mV a code to the middle code, which lay within
+  0.6 mV of the untrimmed trip in all 30 runs. A first form guessed from the code alone, and
+  under the planted fault, whose search ends at codes 0 to 3, it started 37 mV too high; the
+  long ramp then stepped across the crossing (41 uV of supply) and the run failed, so the
+  fault was not counted as caught. A ramp whose crossing step spans more than 20 uV now runs
+  again with steps eight times shorter before the run fails.
 - **A trip read inside the monitor's own switching.** As CMP switches, the comparator's
   output stage and logic draw a current spike that dips VDD behind the bench's 10 ohm by up to
   0.7 mV for a few hundred ns. b2b4f2d read the rising trip as VDD at the crossing of CMP,
   and in 6 of its 30 trip runs that point fell inside the dip, 0.23 to 0.68 mV low (ff_hot
   samples 2, 4, 5, 8 and 9 and tt sample 9, in the rise.txt of a sign-off run of b2b4f2d). At
   ff_hot, sample 1, the falling ramps read the trip as VDD at the crossing 0.4 mV apart, and
-  the slower one below the faster, for the same reason. Both trips are now read at the
-  source, behind the 10 ohm, which adds the idle drop of 9 to 12 uV.
+  the slower one below the faster, for the same reason. The trip bench now forces its supply
+  at the pin (below), so VDD does not dip, and the searches read the supply at the source,
+  which in the delay and cycle benches, still behind 10 ohm, adds the idle drop of 9 to
+  12 uV.
 - **Stepping over the comparator's edge.** With steps of 10 to 30 us the solver stepped the
   comparator's output from 0.9 V to 0.06 V in one 24 us step and the crossing read 56 uV off
   (ramp of 5 V/s at 27 C, ss_cold, sample 2: 1.601556 V against 1.601500 V with steps of 5 us
@@ -438,11 +446,14 @@ now run on ramps, and each operating point that remains is solved with KLU.
   few tens of uV (at tt, code 17, CMP read high, low, low, high and low at 5 uV steps), and
   the solver's path picks one. At ff_hot, b2b4f2d's bisection of 13 steps over 1.575 to
   1.625 V read 1.59879 V at sample 2, where one of 15 steps over 1.590 to 1.606 V reads
-  1.598715 V, and one at the pin with the source resistance at 1 mOhm 1.598655 V. Against
-  such pin bisections plus the idle drop, the ramps read 13 to 29 uV high at tt and ff_hot
-  (10 samples each, scratch decks built from the run folders of ``signoff sim
-  signoff/wadrail.toml trip --corner tt,ss_cold,ff_hot``). The trim bench forces the supply
-  at the pin (below).
+  1.598715 V, and one at the pin with the source resistance at 1 mOhm 1.598655 V. Through
+  10 ohm a slow ramp, too, crossed anywhere in that band: the untrimmed trip at ff_hot,
+  sample 1, moved by 30 uV when its ramp started 0.4 mV lower. The trip and trim benches
+  therefore force the supply at the pin, as a tester does with its sense (RSUP at 1 mOhm).
+  The same reading then moved by at most 12 uV for starts 3 to 9 mV above the trip, and the
+  ramps read 13 to 26 uV above the pin bisections (tt, samples 1 and 2, and ff_hot, samples 1
+  and 2, scratch decks built from the run folders of ``signoff sim signoff/wadrail.toml trip
+  --corner tt,ss_cold,ff_hot --samples 2``).
 - **The trim code lost after the search.** The first ramp version of the trip bench set the
   code with ``alter`` and left the level sources at the search's last trial, so 15 of the 30
   runs measured the code above the one found, 3 mV high. The search loop now ends with a
@@ -458,9 +469,8 @@ now run on ramps, and each operating point that remains is solved with KLU.
   nets t00 to t31 of the extracted divider, and starts each code at the supply that puts its
   tap at the level of the last code's trip. From there it steps away 10 uV, doubling each
   time, until it holds both states, and bisects to 10 uV. Every code took two operating
-  points, 65 a run against 87 to 101. It forces the supply at the pin (RSUP at 1 mOhm), as a
-  tester does with its sense, because through 10 ohm the two solutions above moved b2b4f2d's
-  trips by up to 49 uV between solvers. The trips lie 3 to 64 uV below b2b4f2d's, and
+  points, 65 a run against 87 to 101. It forces the supply at the pin, because through 10 ohm
+  the two solutions above moved b2b4f2d's trips by up to 49 uV between solvers. The trips lie 3 to 64 uV below b2b4f2d's, and
   trim_range and trim_step moved by at most 0.035 mV. ``option gminfactor=100`` raised the
   iterations of a run by 5 to 6% and is not used.
 - **Table sweep.** Each of the 144 ngspice runs of the gm/ID sweep spent 3.6 s loading the
