@@ -168,7 +168,7 @@ The trip noise is the comparator's input noise and the string's thermal noise at
 by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise
 counts as drift. The comparator's noise bandwidth is 2 to 43 Hz, so its flicker noise
 dominates, and the six-sigma trip noise is 0.12 to 0.22 mV against the 1.2 mV that the
-error budget allows (model bench in the sign-off run of the CI at commit 7e3cb0a, 5 samples
+error budget allows (model bench in the sign-off run of the CI at commit 4a3b0f5, 5 samples
 at each corner). ngspice's devices are silent in transient, so these figures are an estimate from
 ``.noise``.
 
@@ -184,8 +184,8 @@ ramps and at both supply ends.
 
 .. include:: corners.rst
 
-The idle current is judged at tt, and ``signoff sim`` of the idd bench gave 0.72 uA at
-ss_cold and 1.07 uA at ff_hot. The drawn cells' own rows are:
+The idle current is judged at tt, and ``signoff sim signoff/wadrail.toml idd --corner
+ss_cold,ff_hot`` at commit 4a3b0f5 gave 0.72 uA at ss_cold and 1.07 uA at ff_hot. The drawn cells' own rows are:
 
 .. list-table::
    :header-rows: 1
