@@ -10,9 +10,9 @@
 * low by about c*rate^p, with p between 0.58 and 0.69 at the three corners (ramps of 20, 5 and
 * 1.25 V/s). The trip is read on ramps of 5 and 1.25 V/s, and the lag is extrapolated to zero
 * rate with p = 0.6: trip = slow + (slow - fast)/(4^0.6 - 1). The slow ramp starts 1.2 mV above
-* the fast one's crossing, four of its own lags. Both trips are read at the source, behind the
-* bench's 10 ohm, because the monitor's own switching current dips VDD by up to 0.7 mV just as
-* CMP crosses.
+* the fast one's crossing, four of its own lags. The supply is read at the source, because
+* behind a source resistance the monitor's own switching current dips VDD by up to 0.7 mV just
+* as CMP crosses.
 *
 * A deck that sets the variable fall_lag (V), the lag that an earlier search of the same run
 * found at 1.25 V/s, gets one ramp of 1.25 V/s from 4 mV above fall_guess, and the trip is its

@@ -61,10 +61,10 @@ let rise_rate = 20
 .include $ROOT/benches/rise_trip.spice
 
 * UNTRIMMED FALLING TRIP, MIDDLE CODE AT 27 C
-* option temp holds for the rest of the run. The codes lie about 3 mV apart, so the middle
-* code's trip lies near the trimmed trip moved by that much a code, within a few mV of drift
-* from the corner's temperature to 27 C. One ramp of 1.25 V/s reads it, corrected by the lag
-* that the trimmed search found at the corner.
+* option temp holds for the rest of the run. The codes lie about 3 mV apart, so the trimmed
+* trip moved by that much a code lies within about 0.6 mV of the middle code's trip at 27 C.
+* One ramp of 1.25 V/s reads it, corrected by the lag that the trimmed search found at the
+* corner.
 .control
 option temp=27
 alter vl4 dc = 1
