@@ -337,52 +337,40 @@ def test_table_without_a_tap_fails():
         bench.divider_at(table)
 
 
-def test_search_step_at_the_wrong_code_fails(tmp_path):
+def recorded_search(tmp_path):
+    """A copy of the recorded run, and its search table."""
     folder = tmp_path / "run"
     shutil.copytree(CASES / "model_tt", folder)
-    path = folder / "search.txt"
-    edit_row(path, row_of_step(path, 3), trim2=0.0)
-    with pytest.raises(bench.BenchError, match="step 3, ran with TEST and TRIM4 to TRIM0"):
+    return folder, folder / "search.txt"
+
+
+@pytest.mark.parametrize("step, column, value, message", [
+    (3, "trim2", 0.0, "step 3, ran with TEST and TRIM4 to TRIM0"),
+    (0, "good", 1.6, "reset, has GOOD high"),
+    (bench.RELEASE_STEP, "good", 0.0, "release, has GOOD low"),
+    (2, "cmp", 0.8, "cmp sits at 0.50 of VDD"),
+])
+def test_search_with_a_wrong_state_fails(tmp_path, step, column, value, message):
+    # a step at the wrong code, a start that is already released, a release that stays in
+    # reset, and a step whose comparator has not settled
+    folder, path = recorded_search(tmp_path)
+    edit_row(path, row_of_step(path, step), **{column: value})
+    with pytest.raises(bench.BenchError, match=message):
         bench.transistor_figures(folder)
+
+
+def test_missing_search_fails(tmp_path):
+    folder, path = recorded_search(tmp_path)
     path.unlink()
     with pytest.raises(bench.BenchError, match="missing"):
         bench.transistor_figures(folder)
 
 
 def test_search_that_stops_early_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "model_tt", folder)
-    path = folder / "search.txt"
+    folder, path = recorded_search(tmp_path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:row_of_step(path, 4) + 1]) + "\n")
     with pytest.raises(bench.BenchError, match="before step 4 ends"):
-        bench.transistor_figures(folder)
-
-
-def test_search_from_a_released_start_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "model_tt", folder)
-    path = folder / "search.txt"
-    edit_row(path, row_of_step(path, 0), good=1.6)
-    with pytest.raises(bench.BenchError, match="reset, has GOOD high"):
-        bench.transistor_figures(folder)
-
-
-def test_release_that_stays_in_reset_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "model_tt", folder)
-    path = folder / "search.txt"
-    edit_row(path, row_of_step(path, bench.RELEASE_STEP), good=0.0)
-    with pytest.raises(bench.BenchError, match="release, has GOOD low"):
-        bench.transistor_figures(folder)
-
-
-def test_step_that_has_not_settled_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "model_tt", folder)
-    path = folder / "search.txt"
-    edit_row(path, row_of_step(path, 2), cmp=0.8)
-    with pytest.raises(bench.BenchError, match="cmp sits at 0.50 of VDD"):
         bench.transistor_figures(folder)
 
 
