@@ -477,3 +477,99 @@ now run on ramps, and each operating point that remains is solved with KLU.
   kit's library and 0.3 s sweeping. One run a device and corner now sweeps all 24 lengths and
   source-body voltages, with shared gate and drain sources, in 5.5 s on six workers against
   about 2 minutes on eight, and the tables agree with the old ones to 5.4e-5 of each value.
+
+Side by side with b2b4f2d
+-------------------------
+
+The trimmed trips, hysteresis and untrimmed spread below come from the CI run of 4a3b0f5
+(``.ci/run`` on a clean clone, 8 cores) and from ``signoff run signoff/wadrail.toml`` of
+b2b4f2d on the same machine, on the same mismatch draws (10 samples at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trip_fall, b2b4f2d (V)
+     - trip_fall, 4a3b0f5 (V)
+     - Change (mV)
+     - hysteresis, b2b4f2d (mV)
+     - hysteresis, 4a3b0f5 (mV)
+     - Change (mV)
+     - Ramp correction (uV)
+   * - tt
+     - 1.59768 to 1.59987
+     - 1.59767 to 1.59988
+     - -0.04 to +0.01
+     - 44.817 to 45.616
+     - 44.856 to 45.744
+     - -0.016 to +0.185
+     - 197 to 214
+   * - ss_cold
+     - 1.59796 to 1.60044
+     - 1.59797 to 1.60045
+     - +0.01 to +0.02
+     - 44.979 to 45.858
+     - 44.981 to 45.843
+     - -0.015 to +0.042
+     - 215 to 240
+   * - ff_hot
+     - 1.59737 to 1.59973
+     - 1.59726 to 1.59969
+     - -0.11 to -0.03
+     - 44.556 to 45.451
+     - 44.758 to 45.619
+     - +0.019 to +0.685
+     - 174 to 193
+
+The untrimmed spread (mean and 3 sigma) moved by at most 8 uV at each corner. At tt and
+ss_cold every trip and hysteresis lies within 0.1 mV of b2b4f2d's but for tt, sample 9. Ten
+of the 90 figures lie farther away, and in each case b2b4f2d's reading was off:
+
+- **trip_fall at ff_hot, samples 2, 6, 7 and 8**, 0.10 to 0.11 mV lower (values.csv rounds to
+  10 uV). b2b4f2d bisected operating points behind the 10 ohm, where the trip has two
+  solutions, and read 125 to 135 uV above a bisection of 15 steps at the pin, which gives
+  one. The ramps read about 25 uV above the same pin bisections.
+- **hysteresis at ff_hot, samples 2, 4, 5 and 9, and tt, sample 9**, 0.19 to 0.69 mV higher.
+  b2b4f2d read the rising trip as VDD at the crossing of CMP, and there its time step landed
+  inside the monitor's own supply dip, 0.23 to 0.68 mV below VDD just before the edge (the
+  rise.txt of each of those runs). Less the dip, the change is -0.04 to +0.07 mV.
+- **hysteresis at ff_hot, samples 7 and 8**, 0.11 mV higher, by the lower falling trips above.
+
+Times of one run at ss_cold, from ``signoff sim signoff/wadrail.toml BENCH --corner ss_cold
+-j 1`` in a clone of b2b4f2d and in the project at 0cc11cb, run one after the other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - b2b4f2d (s)
+     - Now (s)
+     - Ratio
+     - Target
+   * - trip, samples 1 and 2
+     - 52.2 and 48.6
+     - 14.7 and 15.3
+     - 0.30
+     - at most 1/3
+   * - trim, nominal
+     - 128.3
+     - 53.3
+     - 0.42
+     - at most 1/2
+   * - model, samples 1 and 2 (started together)
+     - 29.5 and 34.7
+     - 11.6 and 13.1
+     - 0.38
+     -
+
+The trip and trim runs were pinned to one core with ``taskset -c 4`` while a 2-core CI run
+used cores 0 and 1. trim_range and trim_step moved by at most 0.035 mV from b2b4f2d's at the
+three corners (93.011, 94.536 and 91.483 mV; 3.005, 3.057 and 2.958 mV at tt, ss_cold and
+ff_hot, in the CI run of 4a3b0f5).
+
+- **CI time.** ``.ci/run`` on a clean clone of 4a3b0f5 with an empty HOME took 11.3 minutes
+  on 8 cores (rows 384 s, planted faults 243 s) and 34.2 minutes under ``taskset -c 0,1``
+  (rows 1342 s, faults 618 s). On the same machine ``signoff run signoff/wadrail.toml -j 6``
+  of b2b4f2d took 41 minutes (rows 826 s, faults 1630 s). The first CI run of the ramp benches
+  failed: under the planted R_h fault one untrimmed ramp stepped across its crossing (see the
+  untrimmed trip above), and signoff counts a run that gives no value as no catch.
