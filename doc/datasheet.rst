@@ -110,7 +110,7 @@ little gate drive, and RST_N keeps the charge of its load above VDD for a while.
 100 us there, while at ff_hot it falls within 16 us. Logic supplied from VDD must therefore
 not read RST_N while VDD lies below 0.8 V. Every return from such a sag asserts reset and
 takes the full release delay (cycle bench, sags to 1.0 V and 0.5 V; the levels between come
-from scratch decks built from the dip bench's run folders of the sign-off run, with sags from
+from scratch decks built from the dip bench's netlists at each corner, with sags from
 1.8 V held 200 us).
 
 Power-up must pass the rising trip. At the lowest corner supply of 1.62 V the monitor can
