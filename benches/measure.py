@@ -370,6 +370,18 @@ def cycle_figures(folder):
     return {"errors": len(run.errors), "fall_v": fall, "rise_v": rise}, run.errors
 
 
+def drop_figures(folder):
+    """Reset states through a fast fall from the top to the bottom of the supplied domain."""
+    timing = read_timing(Path(folder) / "timing.txt")
+    _, time, vdd, rst, ratio = transient(folder)
+    run = Sequence(time, vdd, rst, ratio, None, None)
+    drop, end = timing["drop_t"], timing["end_t"]
+    if value_at(time, ratio, drop) < RELEASED:
+        run.fail(f"reset not released before the drop at {drop * 1e6:.1f} us")
+    run.hold_released(drop, end, "drop to the bottom of the domain")
+    return {"errors": len(run.errors)}, run.errors
+
+
 BENCHES = {
     "trip": trip_figures,
     "trim": trim_figures,
@@ -379,20 +391,27 @@ BENCHES = {
     "idd": idd_figures,
 }
 
+# benches that count wrong reset states, and print each
+SEQUENCES = {
+    "cycle": cycle_figures,
+    "drop": drop_figures,
+}
+
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in list(BENCHES) + ["cycle"]:
-        print(f"usage: measure.py {{{'|'.join(list(BENCHES) + ['cycle'])}}} [FOLDER]", file=sys.stderr)
+    names = list(BENCHES) + list(SEQUENCES)
+    if len(argv) not in (2, 3) or argv[1] not in names:
+        print(f"usage: measure.py {{{'|'.join(names)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("measure.py: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        if argv[1] == "cycle":
-            figures, errors = cycle_figures(folder)
+        if argv[1] in SEQUENCES:
+            figures, errors = SEQUENCES[argv[1]](folder)
             for text in errors:
-                print(f"cycle error: {text}")
+                print(f"{argv[1]} error: {text}")
         else:
             figures = BENCHES[argv[1]](folder)
     except MeasureError as error:

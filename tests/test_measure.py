@@ -307,3 +307,49 @@ def test_cycle_counts_a_bounce_during_the_sag_to_1_v(tmp_path):
     cycle_case(tmp_path, bounce_in_sag=True)
     figures, errors = measure.cycle_figures(tmp_path)
     assert errors == ["sag to 1.0 V: reset not held asserted"]
+
+
+# DROP INSIDE THE DOMAIN
+
+DROP_SUPPLY = [(0, 1.98), (460e-6, 1.98), (460.1e-6, 1.62), (600e-6, 1.62)]
+DROP_TIMING = {"drop_t": 460e-6, "end_t": 560e-6}
+
+
+def test_drop_held_released(tmp_path):
+    # RST_N follows the supply down, so RST_N/VDD stays 1
+    released_monitor(tmp_path, DROP_SUPPLY, DROP_SUPPLY)
+    write_timing(tmp_path / "timing.txt", DROP_TIMING)
+    figures, errors = measure.drop_figures(tmp_path)
+    assert errors == []
+    assert figures["errors"] == 0
+
+
+def test_drop_counts_a_false_reset(tmp_path):
+    released_monitor(tmp_path, DROP_SUPPLY, [(0, 1.98), (460e-6, 1.98), (460.1e-6, 1.62), (463e-6, 1.62),
+                                             (463.1e-6, 0.0), (540e-6, 0.0), (540.1e-6, 1.62), (600e-6, 1.62)])
+    write_timing(tmp_path / "timing.txt", DROP_TIMING)
+    figures, errors = measure.drop_figures(tmp_path)
+    assert figures["errors"] == 1
+    assert errors == ["drop to the bottom of the domain: reset not held released"]
+
+
+def test_drop_counts_a_reset_after_the_hold_window_as_none(tmp_path):
+    released_monitor(tmp_path, DROP_SUPPLY, [(0, 1.98), (460e-6, 1.98), (460.1e-6, 1.62), (570e-6, 1.62),
+                                             (570.1e-6, 0.0), (600e-6, 0.0)])
+    write_timing(tmp_path / "timing.txt", DROP_TIMING)
+    assert measure.drop_figures(tmp_path)[0]["errors"] == 0
+
+
+def test_drop_counts_a_monitor_not_released_before_it(tmp_path):
+    released_monitor(tmp_path, DROP_SUPPLY, [(0, 0.0), (600e-6, 0.0)])
+    write_timing(tmp_path / "timing.txt", DROP_TIMING)
+    figures, errors = measure.drop_figures(tmp_path)
+    assert figures["errors"] == 2
+    assert errors[0] == "reset not released before the drop at 460.0 us"
+
+
+def test_drop_without_its_timing_fails(tmp_path):
+    released_monitor(tmp_path, DROP_SUPPLY, DROP_SUPPLY)
+    write_timing(tmp_path / "timing.txt", {"drop_t": 460e-6})
+    with pytest.raises(KeyError):
+        measure.drop_figures(tmp_path)
