@@ -2,30 +2,49 @@
 """Bias sizing from the gm/ID tables: beta multiplier, mirrors and the BIAS_OK node."""
 
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from gmid import kit  # noqa: E402
 from gmid.kit import CORNERS, mim_cap  # noqa: E402
 from gmid.lookup import Table  # noqa: E402
 from gmid.size_divider import effective_width, resistance  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
+ROOT = Path(__file__).resolve().parent.parent
+BIAS = ROOT / "spice" / "wadrail_bias.spice"
+TIMER = ROOT / "spice" / "wadrail_timer.spice"
+WORK = ROOT / "build" / "gmid" / "runs" / "bias"
 
 # BUDGET AND TARGETS
 I_REF = 20e-9  # each reference branch at tt
 UNIT = 10e-9  # PMOS mirror unit
 OUTPUT_UNITS = {"IBN_CMP": 4, "IBN_TMR": 2}
 CHARGE_STRINGS, CHARGE_SERIES = 3, 3  # IBP_TMR, the timer's charge copy: one unit's W/L, nine times its area
-COPY_UNITS = 5
+COPY_UNITS = 6
 BLOCK_BUDGET = 420e-9  # about 150 nA, and the OKN pull-up
 CORNER_RANGE = (0.7, 1.4)  # output current against tt
 LOW_SUPPLY = 1.45
-FLAG_LEVEL = 0.95  # OKA at tt
+FLAG_LEVEL = 1.15  # OKA at tt
 FLAG_THRESHOLD = {"tt": 0.47, "ss_cold": 0.53, "ff_hot": 0.42}  # first inverter, from ngspice at 1.8 V
 FLAG_MARGIN = 0.15
 TAU_GOAL = (3e-6, 10e-6)
+HOLD_WIDTH, HOLD_LENGTH = 8.0, 0.5  # XN5
+HOLD_OKN = 0.4  # OKN at which XN5 lets go, below the threshold of XI2M
+HOLD_MARGIN = 0.05  # least OKA above the hold level, after the drop and over the samples
+
+# DROP INSIDE THE DOMAIN, BIAS ALONE
+DROP_FROM, DROP_TO = 1.98, 1.62
+DROP_AT, DROP_WATCH = 300e-6, 60e-6
+LOW_SETTLE = 80e-6  # at LOW_SUPPLY, after a 10 us fall from DROP_TO
+SAMPLES = 10
+JOBS = 2
 
 # DEVICE CHOICES
 K = 8
@@ -99,6 +118,49 @@ def flag_time_constant(length, units, corner, temp, mim_side=MIM_SIDE):
     return total * node, node
 
 
+def hold_level(corner, temp, supply=DROP_FROM):
+    """OKA at which XN5 still sinks the pull-up's current with OKN at HOLD_OKN."""
+    pull_up = LOW_FLAG_UNITS * resistance(RES_WIDTH, LOW_FLAG_DRAWN, corner, temp)
+    return Table("nfet", corner).vgs_for((supply - HOLD_OKN) / pull_up, HOLD_WIDTH, HOLD_LENGTH, HOLD_OKN)
+
+
+def drop_run(corner, seed=None):
+    """OKA before and after a 100 ns fall from 1.98 V to 1.62 V, released, and at 1.45 V after a
+    slow fall from there. The timer sees GOOD high throughout, so it releases and then holds C_T
+    at VDD; the comparator's load is its diode.
+    """
+    mismatch = seed is not None
+    name = f"drop_{corner}" + (f"_seed{seed}" if mismatch else "")
+    watched = DROP_AT + DROP_WATCH
+    low_at = watched + LOW_SETTLE
+    deck = "\n".join([
+        f"bias {name}", kit.corner_header(corner, mismatch, seed or 1), f".include {BIAS}",
+        f"VSUP SUP 0 PWL(0 0 10u {DROP_FROM} {DROP_AT:g} {DROP_FROM} {DROP_AT + 0.1e-6:g} {DROP_TO} "
+        f"{watched:g} {DROP_TO} {watched + 10e-6:g} {LOW_SUPPLY})",
+        "RSUP SUP VDD 10", "CDEC VDD 0 1n",
+        f".include {TIMER}",
+        "XB VDD 0 ICMP IBN IBP OK LOOP LOOP wadrail_bias",
+        "XL ICMP ICMP 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XT VDD OK IBN IBP DLY VDD 0 wadrail_timer",
+        "CW OK 0 15f",
+        ".control", "set num_threads=1", f"tran 50n {low_at:g} 0 0.1u",
+        f"meas tran level find v(xb.oka) at={DROP_AT - 1e-6:g}",
+        f"meas tran lowest min v(xb.oka) from={DROP_AT:g} to={watched:g}",
+        f"meas tran settled find v(xb.oka) at={watched:g}",
+        f"meas tran flag min v(ok) from={DROP_AT:g} to={watched:g}",
+        f"meas tran low_supply find v(xb.oka) at={low_at:g}",
+        f"meas tran released find v(dly) at={DROP_AT:g}",
+        "print level lowest settled flag low_supply released", ".endc", ".end", ""])
+    log = kit.run_ngspice(deck, WORK / name)
+    values = {key: float(value) for key, value in re.findall(r"^(\S+)\s+=\s+([-+0-9.e]+)\s*$", log, re.M)}
+    missing = [key for key in ("level", "lowest", "settled", "flag", "low_supply", "released") if key not in values]
+    if missing:
+        raise RuntimeError(f"{name}: {', '.join(missing)} not measured")
+    if values["released"] < 0.9 * DROP_FROM:
+        raise RuntimeError(f"{name}: the timer has not released before the fall")
+    return values
+
+
 def main():
     failures = []
 
@@ -149,8 +211,8 @@ def main():
         ("XO2A-B", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "IBN_TMR, two units"),
         ("XC1A-3C", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"],
          f"IBP_TMR charge copy, {CHARGE_STRINGS} strings of {CHARGE_SERIES} units"),
-        ("XF1A-E", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "flag copy, five units"),
-        ("XN5", "nfet", 2.0, 0.5, None, "switch on OKA, pulls OKN against 8 MOhm"),
+        ("XF1A-F", "pfet", MIRROR_WIDTH, MIRROR_LENGTH, mirror["gm_id"], "flag copy, six units"),
+        ("XN5", "nfet", HOLD_WIDTH, HOLD_LENGTH, None, "switch on OKA, pulls OKN against 8 MOhm"),
     ]
     print(f"\n{'device':9s} {'type':5s} {'W':>5s} {'L':>4s} {'gm/ID':>6s}  role")
     for name, device, width, length_um, gm_id, role in rows:
@@ -193,12 +255,46 @@ def main():
             failures.append(f"{corner}: current {ratio:.2f} x tt, outside {CORNER_RANGE}")
         if level < FLAG_THRESHOLD[corner] + FLAG_MARGIN:
             failures.append(f"{corner}: OKA {level:.2f} V too close to the inverter threshold")
-        if level > LOW_SUPPLY - 0.2:
-            failures.append(f"{corner}: OKA {level:.2f} V leaves the copy no headroom at {LOW_SUPPLY} V")
         if least > LOW_SUPPLY - 0.05:
             failures.append(f"{corner}: reference needs {least:.2f} V")
         if corner == "tt" and block > BLOCK_BUDGET:
             failures.append(f"block current {block * 1e9:.0f} nA over the budget")
+
+    # FLAG THROUGH A FAST DROP
+    # The samples carry the kit's mismatch of every device, so the copy path from XM3 to XF1 and
+    # XN5's own threshold are counted.
+    WORK.mkdir(parents=True, exist_ok=True)
+    print(f"\nBIAS_OK through a fall from {DROP_FROM} V to {DROP_TO} V in 100 ns, bias and timer in ngspice, "
+          f"nominal and {SAMPLES} mismatch samples (seeds 1 to {SAMPLES})")
+    print(f"{'corner':8s} {'hold V':>6s} {'OKA V':>6s} {'lowest':>6s} {'1.62 V':>6s} {'samples':>14s} "
+          f"{'3 sigma':>7s} {'margin':>6s} {'BIAS_OK':>7s}")
+    jobs = [(corner, seed) for corner in CORNERS for seed in [None] + list(range(1, SAMPLES + 1))]
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = dict(zip(jobs, pool.map(lambda job: drop_run(*job), jobs)))
+    for corner, (_, temp, _) in CORNERS.items():
+        hold = hold_level(corner, temp)
+        nominal = runs[corner, None]
+        lowest = [runs[corner, seed]["lowest"] for seed in range(1, SAMPLES + 1)]
+        flag = min(runs[corner, seed]["flag"] for seed in [None] + list(range(1, SAMPLES + 1)))
+        three_sigma = float(np.mean(lowest) - 3 * np.std(lowest, ddof=1))
+        margin = min(lowest + [nominal["lowest"], three_sigma]) - hold
+        print(f"{corner:8s} {hold:6.3f} {nominal['level']:6.3f} {nominal['lowest']:6.3f} "
+              f"{nominal['settled']:6.3f} {min(lowest):6.3f} to {max(lowest):5.3f} {three_sigma:6.3f} "
+              f"{margin:6.3f} {flag:7.3f}")
+        if margin < HOLD_MARGIN:
+            failures.append(f"{corner}: OKA {margin * 1e3:.0f} mV above the hold level after the drop")
+        if flag < 0.9 * DROP_TO:
+            failures.append(f"{corner}: BIAS_OK falls to {flag:.2f} V in the drop")
+        # the copy runs out of headroom near LOW_SUPPLY at ff_hot, which clips OKA
+        low = min(runs[corner, seed]["low_supply"] for seed in [None] + list(range(1, SAMPLES + 1)))
+        low_hold = hold_level(corner, temp, LOW_SUPPLY)
+        print(f"{'':8s} at {LOW_SUPPLY} V: hold {low_hold:.3f} V, OKA {low:.3f} V at least")
+        if low - low_hold < HOLD_MARGIN:
+            failures.append(f"{corner}: OKA {low:.2f} V at {LOW_SUPPLY} V, too close to the hold level")
+    print("  hold: OKA at which XN5 sinks the pull-up's current with OKN at "
+          f"{HOLD_OKN:g} V (tables, W={HOLD_WIDTH:g} L={HOLD_LENGTH:g}); OKA: at {DROP_FROM} V; lowest: after the fall;"
+          " samples: lowest over the samples;"
+          " 3 sigma: their mean less three standard deviations; margin: the least of these less hold")
 
     print("\nThe flag's headroom gate (XFG to XFJ), the inverters and the start-up kick are set in ngspice,"
           " because they work at W = 0.42 um or in triode, where the tables do not apply.")

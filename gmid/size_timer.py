@@ -32,6 +32,9 @@ TRIP_SUPPLY = 1.5  # 100 mV below the falling trip
 TRIP_DISCHARGE_MAX = 12e-6  # leaves 8 us of the 20 us trip delay to the comparator
 DIP_SUPPLY, DIP_RETURN, DIP_WIDTH, DIP_MARGIN_MIN = 1.45, 1.8, 1e-6, 2.0
 IDLE_MAX = 30e-9
+HOLD_FROM, HOLD_TO = 1.98, 1.62  # a 100 ns fall across the supplied domain, released, GOOD high
+HOLD_SETTLE, HOLD_WATCH = 0.2e-6, 20e-6
+HOLD_ABOVE_MAX = 0.02  # C_T above VDD, from HOLD_SETTLE after the fall
 
 # MONTE CARLO
 PAIRS = 30  # kit mismatch: pairs of equal devices in one run
@@ -243,15 +246,16 @@ def predicted_delay(corner, facts, threshold):
 
 # TIMER AND BIAS IN NGSPICE
 
-def bench(corner, supply, good_at=GOOD_AT, fall_at=FALL_AT, fall_to=None):
+def bench(corner, supply, good_at=GOOD_AT, fall_at=FALL_AT, fall_to=None, good_falls=True):
     fall_to = supply if fall_to is None else fall_to
+    good_end = 0 if good_falls else fall_to
     return "\n".join([
         f".include {BIAS}", f".include {TIMER}",
         f"VSUP VDD 0 PWL(0 0 10u {supply} {fall_at:g} {supply} {fall_at + 0.1e-6:g} {fall_to})",
         "XB VDD 0 ICMP IBN IBP OK LOOP LOOP wadrail_bias",
         "XL ICMP ICMP 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         f"VG GOOD 0 PWL(0 0 {good_at:g} 0 {good_at + 0.1e-6:g} {supply} {fall_at:g} {supply} "
-        f"{fall_at + 0.1e-6:g} 0)",
+        f"{fall_at + 0.1e-6:g} {good_end})",
         "XT GOOD OK IBN IBP DLY VDD 0 wadrail_timer",
         "CW1 IBN 0 10f", "CW2 IBP 0 10f"])
 
@@ -280,6 +284,24 @@ def dip_run(corner, lower):
     if "time_to_lower" not in values:
         raise RuntimeError(f"{name}: C_T never reached the lower threshold")
     return values["time_to_lower"]
+
+
+def hold_run(corner):
+    """C_T and the bias block's mirror gate through a fall inside the domain with GOOD high."""
+    name = f"hold_{corner}"
+    end = FALL_AT + HOLD_WATCH
+    control = [f"tran 50n {end:g} 0 0.1u",
+               "let above = v(ibp) - v(vdd)", "let vsg = v(vdd) - v(loop)",
+               f"meas tran above_max max above from={FALL_AT + 0.1e-6 + HOLD_SETTLE:g} to={end:g}",
+               f"meas tran vsg_before find vsg at={FALL_AT:g}",
+               f"meas tran vsg_least min vsg from={FALL_AT:g} to={end:g}",
+               f"meas tran dly_least min v(dly) from={FALL_AT:g} to={end:g}",
+               "let lag = vsg_before - vsg_least", "print above_max lag dly_least"]
+    body = bench(corner, HOLD_FROM, fall_to=HOLD_TO, good_falls=False)
+    values = simulate(name, body, control, corner)
+    if not {"above_max", "lag", "dly_least"} <= set(values):
+        raise RuntimeError(f"{name}: the hold was not measured")
+    return values
 
 
 def idle_current():
@@ -398,6 +420,16 @@ def main():
         failures.append("trip discharge")
     if dip / DIP_WIDTH < DIP_MARGIN_MIN:
         failures.append("dip margin")
+
+    # HOLD
+    print(f"\nHold: C_T and the mirror gate through a fall from {HOLD_FROM} V to {HOLD_TO} V in 100 ns, GOOD high")
+    print(f"{'corner':8s} {'C_T above VDD mV':>17s} {'VSG lag mV':>11s} {'DLY least V':>12s}")
+    for corner, values in zip(kit.CORNERS, parallel([(hold_run, corner) for corner in kit.CORNERS])):
+        print(f"{corner:8s} {values['above_max'] * 1e3:17.1f} {values['lag'] * 1e3:11.1f} {values['dly_least']:12.3f}")
+        if values["above_max"] > HOLD_ABOVE_MAX or values["dly_least"] < 0.9 * HOLD_TO:
+            failures.append(f"{corner}: hold")
+    print(f"  C_T above VDD: largest from {HOLD_SETTLE * 1e6:g} us after the fall (at most {HOLD_ABOVE_MAX * 1e3:g});"
+          " VSG lag: the mirror unit's VSG before the fall less its least after it")
 
     # IDLE
     own, fed, dly = idle_current()

@@ -43,16 +43,17 @@ XC3B  NC32 LOOP_OUT NC33 VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.2
 XC3C  NC33 LOOP_OUT VDD  VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLAG COPY
-XF1A  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, 50 nA copy in five units
+XF1A  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 17, 60 nA copy in six units
 XF1B  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag unit
 XF1C  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag unit
 XF1D  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag unit
 XF1E  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag unit
+XF1F  OKC  LOOP_OUT VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ flag unit
 * Grounded-gate PMOS stack: the copy reaches OKA only with about |Vtp| + 0.3 V of supply, so the flag drops near 1.05 V at ff_hot even though the reference still runs there.
 XFG   OKG  VSS  OKC  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 3, headroom gate, upper, in triode
 XFH   OKH  VSS  OKG  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ headroom gate, middle
 XFJ   OKA  VSS  OKH  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 8, headroom gate, lower
-XRK1  OKA  OK1  VSS sky130_fd_pr__res_high_po w=0.35 l=4850 $ 19 MOhm in four units puts the 50 nA copy near 0.95 V
+XRK1  OKA  OK1  VSS sky130_fd_pr__res_high_po w=0.35 l=4850 $ 19 MOhm in four units puts the 60 nA copy near 1.15 V
 XRK2  OK1  OK2  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XRK3  OK2  OK3  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
 XRK4  OK3  VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=4850
@@ -64,7 +65,7 @@ XCK   OKA  VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ with the resistor's own c
 * on OKA that needs no PMOS: once OKA falls, the resistor pulls OKN to VDD and XI2M holds
 * BIAS_OK low at any supply above Vtn. A longer resistor would be slower, because its own
 * capacitance grows with its length. XCN makes OKN follow a fast supply return.
-XN5   OKN  OKA  VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, holds OKN near VSS through 8 MOhm with OKA at 0.75 V or more
+XN5   OKN  OKA  VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, holds OKN near VSS through 8 MOhm with OKA at 0.57 V or more at ss_cold
 XRN1  VDD  ON1  VSS sky130_fd_pr__res_high_po w=0.35 l=1617 $ 8 MOhm in five units, short for a fast OKN rise
 XRN2  ON1  ON2  VSS sky130_fd_pr__res_high_po w=0.35 l=1617
 XRN3  ON2  ON3  VSS sky130_fd_pr__res_high_po w=0.35 l=1617

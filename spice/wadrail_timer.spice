@@ -11,6 +11,13 @@ XCT   IBP_TMR VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.90 pF at tt, 1.01 pF 
 * where the MIM density and the threshold are high, so it dilutes their corner spread.
 XCM   VSS  IBP_TMR VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ inversion capacitor, 80 um2
 XCLR  IBP_TMR CLR VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unstarved, empties C_T in about 20 ns at 1.8 V
+* Once released, C_T is held at VDD while GOOD and BIAS_OK are high. Left to the charge copy,
+* C_T sits above VDD after a fast supply fall, and the channels of the charge strings then couple
+* the bias block's mirror gate to C_T, so that gate lags the supply and every copy of the reference
+* starves for microseconds.
+XHG   IBP_TMR GOODB NH1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold switch, wide enough that C_T follows a 100 ns fall; opens as GOOD falls
+XHD   NH1  SO      NH2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed while DLY is high
+XHC   NH2  CLR     VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closed while CLR is low, so never against XCLR
 
 * DISCHARGE SINK
 * Fifteen unit copies of XMNB give I_dis of 300 nA, 30 times I_chg, because the MOS capacitor
