@@ -39,14 +39,15 @@ none of them off.
 
 Benches that need a released monitor power up to 1.8 V first and then move to the corner's
 supply. The ramp bench ends at 1.7 V and 1.98 V at every corner, as its rows set. The runs
-under Results were nominal, with no mismatch samples. The comparator and the divider were
-simulated from their extraction, and the other blocks from their schematics.
+under Results were nominal, with no mismatch samples, except those of the drop bench. The
+comparator and the divider were simulated from their extraction, and the other blocks from
+their schematics.
 
 Results
 -------
 
 Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ramp idd cycle
---corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc --samples 0``:
+--corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc --samples 0`` at commit d323fb1:
 
 .. list-table::
    :header-rows: 1
@@ -59,33 +60,33 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
      - ff_hot_highrc
    * - trip delay (trip_delay), us
      - at most 20
-     - 4.31
-     - 5.00
-     - 7.25
-     - 11.65
+     - 15.63
+     - 4.59
+     - 6.71
+     - 10.86
    * - lowest RST_N/VDD in the dip (dip)
      - at least 0.8
-     - 0.955
-     - 0.955
-     - 0.955
+     - 0.954
+     - 0.954
+     - 0.953
      - 0.954
    * - release delay, 10 us ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
-     - 135.4 / 150.4
-     - 68.7 / 84.5
-     - 88.4 / 98.2
-     - 108.5 / 127.7
+     - 134.3 / 149.6
+     - 67.1 / 84.1
+     - 88.0 / 97.1
+     - 103.2 / 127.1
    * - release delay, 1 ms ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
-     - 129.3 / 142.1
-     - 70.4 / 74.1
-     - 84.6 / 88.2
-     - 106.2 / 119.7
+     - 127.9 / 142.0
+     - 69.0 / 73.1
+     - 83.0 / 87.1
+     - 105.2 / 118.9
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 6.5e-6
+     - 1.3e-5
      - 9.9e-6
-     - 6.9e-6
+     - 1.4e-5
      - 9.9e-6
    * - supply at release (release_vdd), V
      - at least 1.6
@@ -95,10 +96,10 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
      - 1.700
    * - supply current, released (idd), uA
      - at most 3
-     - 0.77
-     - 1.10
-     - 0.97
-     - 0.82
+     - 0.75
+     - 1.11
+     - 0.98
+     - 0.83
    * - wrong reset states in the cycle bench (function)
      - 0
      - 0
@@ -106,8 +107,20 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
      - 0
      - 0
 
+The delay bench steps the supply from the corner's own level, so at ss_cold_high it falls by
+0.48 V in 100 ns. There the comparator takes about 9 us to bring GOOD down and the timer
+6 us more. The 4.3 us that this table gave before d323fb1 came from BIAS_OK falling in the
+fall itself, the fault that the drop bench below shows, and not from the comparator (scratch
+decks built from the run folder, with and without the fix).
+
+The drop bench runs with the 10 samples of its row at every crossing, from ``signoff sim
+signoff/crossings/crossings.toml drop --corner
+ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1. No run of the 40
+asserted reset (row drop_hold). Before the fix, 3 of the first 4 samples at ss_cold_lowrc
+asserted reset after the fall (58b3b0f, design notes).
+
 Bias alone, from ``signoff sim signoff/crossings/crossings.toml startup loop --corner
-ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc``:
+ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1:
 
 .. list-table::
    :header-rows: 1
@@ -175,11 +188,11 @@ The trim bench runs at 27 C, so only the resistor and capacitor crossings change
      - 3.07
      - 3.01
 
-Every figure is inside its limit. The delay and ramp figures follow the reference current,
-which depends on the resistor corner more than on the transistors: ss_cold_lowrc runs 39.5 nA
+Every figure is inside its limit. The release delays follow the reference current, which
+depends on the resistor corner more than on the transistors: ss_cold_lowrc runs 39.5 nA
 against 29.5 nA at ss_cold_high, and ff_hot_highrc 39.3 nA against 52.5 nA at ff_hot_low. The
-longest trip delay is therefore at fast transistors with high resistors and capacitors, and
-the release delays of the crossings lie between those of ss_cold and ff_hot.
+release delays of the crossings therefore lie between those of ss_cold and ff_hot. The trip
+delay is longest at ss_cold_high, where the step is largest.
 
 Trip and ramp rows with mismatch
 --------------------------------
@@ -193,7 +206,7 @@ ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` into build/crossings and p
 least and greatest figure of each row at each corner. Each cell below gives those two figures
 over the samples, ramps and supply ends. For untrimmed they are the mean less and plus 3
 sigma. CI does not run the target. Every row was met at every crossing in the run of
-``make crossings JOBS=5`` at commit 2353615, which took 8.2 minutes (37 CPU minutes).
+``make crossings JOBS=8`` at commit d323fb1, which took 5.9 minutes (44 CPU minutes).
 
 .. list-table::
    :header-rows: 1
@@ -206,40 +219,40 @@ sigma. CI does not run the target. Every row was met at every crossing in the ru
      - ff_hot_highrc
    * - falling trip after trim, 10 samples (trip_fall), V
      - 1.585 to 1.615
-     - 1.5980 to 1.6005
+     - 1.5980 to 1.6004
      - 1.5973 to 1.5997
-     - 1.5975 to 1.6000
+     - 1.5975 to 1.5999
      - 1.5972 to 1.5998
    * - rising less falling trip, 10 samples (hysteresis), mV
      - 30 to 60
      - 44.98 to 45.84
-     - 44.74 to 45.65
-     - 44.78 to 45.68
+     - 44.76 to 45.62
+     - 44.78 to 45.72
      - 44.93 to 45.82
    * - untrimmed falling trip, 10 samples (untrimmed, stretch), V
      - 1.555 to 1.645
-     - 1.5898 to 1.6137
+     - 1.5897 to 1.6137
      - 1.5896 to 1.6132
      - 1.5900 to 1.6134
      - 1.5894 to 1.6135
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 8.7e-8 to 6.5e-6
+     - 8.7e-8 to 1.3e-5
      - 1.0e-7 to 9.9e-6
-     - 8.7e-8 to 6.9e-6
+     - 8.7e-8 to 1.4e-5
      - 1.0e-7 to 9.9e-6
    * - release delay, 10 samples (release_delay), us
      - 50 to 200
-     - 123.7 to 164.3
-     - 66.9 to 89.3
-     - 80.5 to 106.6
-     - 101.5 to 134.7
+     - 125.1 to 163.2
+     - 66.1 to 89.0
+     - 80.5 to 104.6
+     - 101.3 to 134.6
    * - supply at release (release_vdd), V
      - at least 1.6
-     - 1.6999 to 1.9798
-     - 1.6998 to 1.9799
      - 1.6999 to 1.9800
-     - 1.6999 to 1.9798
+     - 1.6999 to 1.9799
+     - 1.6998 to 1.9799
+     - 1.6999 to 1.9799
 
 What was not run
 ----------------

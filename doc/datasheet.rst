@@ -88,6 +88,12 @@ discharge time leaves the capacitor above the lower threshold of the Schmitt tri
 1 us dip to 1.45 V gives no reset. Once reset has asserted, the capacitor is cleared to 0 V,
 so every release takes the full delay.
 
+While reset is released and GOOD and BIAS_OK are high, a switch holds the capacitor at VDD.
+A fast fall of the supply inside the domain therefore leaves no charge above VDD, which
+would otherwise starve the reference's mirrors for microseconds. A fall from 1.98 V to
+1.62 V in 100 ns gives no reset at any corner or sample (drop bench, row drop_hold). The
+switch opens as GOOD falls, so a brown-out discharges the capacitor from VDD.
+
 Below about 1.2 V (1.3 V at ss_cold) the reference stops. BIAS_OK then falls
 without any bias of its own, clears the capacitor and holds RST_N low. On a return from a
 deep sag BIAS_OK stays low for a few microseconds, so the capacitor is cleared at full supply
@@ -104,10 +110,10 @@ comparator's decision ahead of the timer (ramp bench, figure below).
 RST_N is a valid low level from the supply at which its driver's NMOS turns on. On a
 power-up from 0 V it is held low from 0.3 V. After a fall from the released state in 0.1 us,
 RST_N is at most 0.1 of VDD within 20 us at every corner when the supply falls to 0.8 V or
-more (8.5, 12.7 and 8.8 us at tt, ss_cold and ff_hot for 0.8 V). Below that the NMOS has
+more (12.1, 16.5 and 10.1 us at tt, ss_cold and ff_hot for 0.8 V). Below that the NMOS has
 little gate drive, and RST_N keeps the charge of its load above VDD for a while. A fall to
-0.7 V takes 72 us at ss_cold, and at 0.6 V and 0.5 V RST_N stays near 0.7 V for more than
-100 us there, while at ff_hot it falls within 16 us. Logic supplied from VDD must therefore
+0.7 V takes 76 us at ss_cold, and at 0.6 V and 0.5 V RST_N stays near 0.7 V for more than
+100 us there, while at ff_hot it falls within 18 us. Logic supplied from VDD must therefore
 not read RST_N while VDD lies below 0.8 V. Every return from such a sag asserts reset and
 takes the full release delay (cycle bench, sags to 1.0 V and 0.5 V; the levels between come
 from scratch decks built from the dip bench's netlists at each corner, with sags from
@@ -185,7 +191,7 @@ ramps and at both supply ends.
 .. include:: corners.rst
 
 The idle current is judged at tt, and ``signoff sim signoff/wadrail.toml idd --corner
-ss_cold,ff_hot`` at commit 4a3b0f5 gave 0.72 uA at ss_cold and 1.07 uA at ff_hot. The drawn cells' own rows are:
+ss_cold,ff_hot`` at commit d323fb1 gave 0.73 uA at ss_cold and 1.08 uA at ff_hot. The drawn cells' own rows are:
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +290,6 @@ Limitations
   loads, except TAP and VREF, whose route between the two drawn cells is not estimated.
 - Below 0.8 V RST_N is not a valid level after a fast fall from the released state (see
   Operation).
-- Mismatch is sampled by the trip, model and ramp benches. The other rows are nominal.
+- Mismatch is sampled by the trip, model, ramp and drop benches. The other rows are nominal.
 - The trim controller's flow is timed with the standard cells' slow (1.60 V, 100 C) and fast
   (1.95 V, -40 C) libraries, the nearest that the PDK gives to the monitored domain's ends.

@@ -56,10 +56,9 @@ Bias
   reaches the flag resistor.
 - **Flag resistor capacitance.** res_high_po carries about 0.1 fF/um2 to substrate, so the
   time constant of a resistor flag is set by its length alone. A 20 nA copy would have
-  needed about 40 MOhm and given about 20 us. A 50 nA copy into 19 MOhm is used instead.
+  needed about 40 MOhm and given about 20 us. A 60 nA copy into 19 MOhm is used instead.
 - **Flag inverter crowbar.** A single 0.42/16 pull-up drew 29 nA at ff_hot and 1.98 V with
-  the flag node near 1.0 V. The node now sits near 0.95 V and the pull-up is two 0.42/16
-  devices in series.
+  the flag node near 1.0 V. The pull-up is now two 0.42/16 devices in series.
 - **Start-up kick too strong.** The first kick brought BIAS_OK back 0.3 to 0.8 us after a
   sag. A weaker two-device kick into the pair's diode, where the resistor limits its effect,
   and a larger capacitor on the flag node fixed it.
@@ -86,6 +85,43 @@ Bias
   NMOS against an 8 MOhm res_high_po to VDD (XN5). This inverter needs no PMOS, and its
   output holds BIAS_OK low through XI2M at any supply above Vtn. After the fix the cycle bench
   shows no error at any corner.
+- **False reset on a fast fall inside the domain.** Released at 1.98 V, a fall in 100 ns to
+  1.62 V asserted reset in 5 of 6 samples at ss_cold (codes 13 to 16) and in 3 of 4 at
+  ss_cold_lowrc (``signoff sim`` of the drop bench at 58b3b0f). BIAS_OK fell while the
+  reference ran. Scratch decks built from those run folders, with more nodes saved, showed
+  two causes at ss_cold, sample 1:
+
+  - C_T sat at VDD once released and could not follow the fall, so it stood 0.26 V above the
+    supply 0.4 us later. The charge strings then ran in strong inversion from C_T, and their
+    channels held the mirror gate LOOP up. The VSG of every copy was 100 mV short 0.4 us
+    after the fall and still 40 mV short 2 us later, and OKA sagged from 0.72 V to 0.59 V. A
+    PMOS switch from C_T to VDD in the same decks cut the VSG lag to 17 mV, and all six
+    samples held.
+  - OKA sat close to the level at which XN5 lets go. It is a copy of a PTAT current in a
+    resistor, 0.68 to 0.83 V at 1.98 V over the bias script's 10 samples at ss_cold, while
+    XN5 (W = 2 um) let go below 0.63 V there (tables). Even with C_T held, OKA sags 70 to
+    90 mV: about 30 mV by coupling to VDD during the fall, and the rest through the 14 mV of
+    VSG lag that remains, for about 40 us.
+
+  The timer now holds C_T at VDD through three series PMOS while GOOD, DLY and BIAS_OK are
+  high. They open as GOOD falls, so a brown-out discharges C_T as before. XN5 is 8 um wide
+  and lets go below 0.57 V at ss_cold. The first attempt stopped there: the drop bench met
+  its row in 30 runs and in 10 at ss_cold_lowrc, but the bias script's samples at ss_cold left
+  only 44 mV between the lowest OKA after the fall and XN5's level, and their mean less three
+  sigma fell below it. The second attempt added a sixth unit to the flag copy, which lifts
+  OKA by a fifth (0.90, 1.15 and 1.38 V at ss_cold, tt and ff_hot) and leaves 95 mV at three
+  sigma. The hold switch was first drawn at W = 0.42 um, and C_T then lagged the fall by
+  42 mV 0.2 us after it and the VSG lag reached 63 mV at ss_cold (timer script). At W = 2 um
+  the figures are 0.1 mV and 29 mV.
+
+  The higher OKA and the lower release level of XN5 make BIAS_OK slower on a real loss of the
+  reference. After the cycle bench's sag to 1.0 V reset asserts 10.7, 9.0 and 6.1 us after
+  the fall at tt, ss_cold and ff_hot, against 8.4, 5.1 and 7.7 us before, and after a sag to
+  0.8 V 12.1, 16.5 and 10.1 us against 8.5, 12.6 and 8.8 us (scratch decks of the cycle and
+  dip benches of d323fb1 and of the circuit before it, with BIAS_OK saved). Because C_T now
+  follows the supply down until GOOD falls, the trip delay is 0.6 to 0.8 us shorter (8.70, 10.15
+  and 7.70 us against 9.49, 10.91 and 8.33 us, ``signoff sim`` of the delay bench). The sixth
+  unit adds 9 nA of idle current at tt.
 
 Timer and buffer
 ----------------

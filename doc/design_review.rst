@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, from the specification and the
 plan alone. Each fault was kept only with a failing case worked through at its worst
 corner. A second reading of the plan added R9 and R10. A review of the first cut, with its
-runs, added R11 to R14, whose fixes came after it, and a review at the signed-off
-specification added R15 to R25 (last section). No limit was eased.
+runs, added R11 to R14, whose fixes came after it, a review at the signed-off
+specification added R15 to R25, and runs after it added R26 (last sections). No limit was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +233,22 @@ which come later, and their fixes stand in the plan until those parts are built.
 
 At the same reading, RST_N was seen near 0.66 V, above VDD, for about 85 us of the cycle
 bench's sag to 0.5 V. The datasheet states the supply from which RST_N is a valid low.
+
+Findings after the sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A 100 ns fall from 1.98 V to 1.62 V reset the released monitor at ss_cold. C_T above
+       VDD starved the flag's copy.
+     - high
+     - Timer holds C_T at VDD once released; six-unit flag copy; wider XN5.
+     - row drop_hold

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wadrail.limits.toml"
+OWN = ROOT / "signoff" / "wadrail.toml"  # rows of our own, after the specification's
 OUTPUT = ROOT / "doc" / "results.rst"
 CORNERS = ROOT / "doc" / "corners.rst"
 
@@ -19,13 +20,13 @@ class ResultsError(RuntimeError):
     """The run's figures or the limits can't be read."""
 
 
-def read_rows(limits_path=LIMITS):
+def read_rows(limits_path=LIMITS, own_path=OWN):
     with open(limits_path, "rb") as handle:
-        limits = tomllib.load(handle)
-    rows = limits.get("spec")
+        rows = tomllib.load(handle).get("spec")
     if not rows:
         raise ResultsError(f"{limits_path} has no [[spec]] rows")
-    return rows
+    with open(own_path, "rb") as handle:
+        return rows + tomllib.load(handle).get("spec", [])
 
 
 def read_values(path):

@@ -44,3 +44,20 @@ def test_least_and_greatest_at_each_corner():
     assert lines[0] == ["trip_fall", "1.598 to 1.6 (2)", "1.603 to 1.603 (1)", "1.596 to 1.596 (1)"]
     # untrimmed was run at tt alone
     assert lines[2] == ["untrimmed", "1.589 to 1.613 (2)", "", ""]
+
+
+def test_own_rows_follow_the_specification(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "trip_fall"\nfigure = "trip.fall_v"\n')
+    own = tmp_path / "own.toml"
+    own.write_text('include = "limits.toml"\n[[spec]]\nname = "drop_hold"\nfigure = "drop.errors"\n')
+    assert [row["name"] for row in results.read_rows(limits, own)] == ["trip_fall", "drop_hold"]
+    own.write_text('include = "limits.toml"\n')
+    assert [row["name"] for row in results.read_rows(limits, own)] == ["trip_fall"]
+
+
+def test_limits_without_rows_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "models"\n')
+    with pytest.raises(results.ResultsError):
+        results.read_rows(limits, tmp_path / "own.toml")

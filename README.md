@@ -83,8 +83,8 @@ at both supply ends. In the same run it lay within these bounds:
 
 The static trips are read on slow falling ramps and extrapolated to zero rate, with the supply
 forced at the pin (doc/design_notes.rst). The idle current is judged at tt; `signoff sim
-signoff/wadrail.toml idd --corner ss_cold,ff_hot` at commit 4a3b0f5 gave 0.72 uA at ss_cold and
-1.07 uA at ff_hot. The flow's slow and fast corners are
+signoff/wadrail.toml idd --corner ss_cold,ff_hot` at commit d323fb1 gave 0.73 uA at ss_cold and
+1.08 uA at ff_hot. The flow's slow and fast corners are
 the standard cells' ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, with a 5% derate.
 
 The drawn cells' own rows, from the same CI run:
