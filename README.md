@@ -99,9 +99,9 @@ The drawn comparator is 82.7 um by 112.0 um (9263 um2) and the divider 56.1 um b
 divider tap segment of the wrong length (caught by trim_step, 3.63 to 3.75 mV), a
 common-centroid unit drawn one contact short (LVS), the R_h switch's gate wired to GOOD instead
 of TEST (model_trip, 38.1 to 42.9 mV in all 15 runs, and trip_fall, 1.5559 to 1.5597 V in all
-30 runs) and a SAR step that keeps a bit on the wrong CMP level (logic_bench). The trip rows
-and ramp rows at the four crossings of process, temperature, supply and passives are recorded
-in doc/crossings.rst. signoff/pending lists what is still open.
+30 runs) and a SAR step that keeps a bit on the wrong CMP level (logic_bench). The rows at
+the four crossings of process, temperature, supply and passives are recorded in
+doc/crossings.rst. signoff/pending lists what is still open.
 
 ## Commands
 
@@ -118,7 +118,7 @@ signoff/wadrail_comparator.toml and signoff/wadrail_divider.toml beside it, and 
 three logs in turn.
 CI runs the same two commands through `.ci/run`. `make tt` runs every bench at the typical
 corner, `make crossings` the trip and ramp rows with their samples at the four crossing corners
-(about 8 minutes on 5 workers; CI does not run it), `make logic` the trim controller's two
+(about 6 minutes on 8 workers; CI does not run it), `make logic` the trim controller's two
 benches, `make flow` its OpenROAD flow into build/flow, and `make plots` redraws the
 datasheet's figures from the run folders that `make signoff` leaves in build/signoff.
 
@@ -127,8 +127,8 @@ datasheet's figures from the run folders that `make signoff` leaves in build/sig
 The project needs `signoff`, its sign-off command (`signoff help`). Only a run whose last
 line is SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends with
 SIGNOFF OPEN. signoff/wadrail.toml holds the six leaf cells, every bench of the whole circuit,
-the model's and the trim controller's command benches, the layouts of the drawn cells and the
-planted faults, and includes the locked limits in
+the model's and the trim controller's command benches, the layouts of the drawn cells, the
+planted faults and drop_hold, a row of our own, and includes the locked limits in
 signoff/wadrail.limits.toml and signoff/corners.limits.toml, which are copied unchanged. The
 comparator and the divider each have a configuration of kind analog (DRC, LVS, extraction
 and one row on the block alone). signoff/crossings/ holds the crossing corners, which CI
