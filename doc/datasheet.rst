@@ -174,7 +174,7 @@ The trip noise is the comparator's input noise and the string's thermal noise at
 by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise
 counts as drift. The comparator's noise bandwidth is 2 to 43 Hz, so its flicker noise
 dominates, and the six-sigma trip noise is 0.12 to 0.22 mV against the 1.2 mV that the
-error budget allows (model bench in the sign-off run of the CI at commit 4a3b0f5, 5 samples
+error budget allows (model bench in the sign-off run of the CI at commit 1aea36e, 5 samples
 at each corner). ngspice's devices are silent in transient, so these figures are an estimate from
 ``.noise``.
 

@@ -120,8 +120,12 @@ Bias
   0.8 V 12.1, 16.5 and 10.1 us against 8.5, 12.6 and 8.8 us (scratch decks of the cycle and
   dip benches of d323fb1 and of the circuit before it, with BIAS_OK saved). Because C_T now
   follows the supply down until GOOD falls, the trip delay is 0.6 to 0.8 us shorter (8.70, 10.15
-  and 7.70 us against 9.49, 10.91 and 8.33 us, ``signoff sim`` of the delay bench). The sixth
-  unit adds 9 nA of idle current at tt.
+  and 7.70 us against 9.49, 10.91 and 8.33 us, ``signoff sim`` of the delay bench). For the
+  same reason C_T follows a dip down while GOOD is high. In the timer script's dip, where
+  GOOD falls with the supply, C_T now reaches the lower threshold at ff_hot after 2.3 us
+  instead of 2.8 us (goal at least 2 us). In the dip bench GOOD does not fall in the 1 us dip,
+  before the fix or after it (scratch decks at ff_hot with GOOD saved), so the row's figure is
+  unchanged. The sixth unit adds 9 nA of idle current at tt.
 
 Timer and buffer
 ----------------

@@ -73,6 +73,11 @@ def run_ngspice(deck_text, folder):
     return log
 
 
+def printed(log):
+    """Every "name = value" line of an ngspice log, as a dictionary."""
+    return {key: float(value) for key, value in re.findall(r"^(\S+)\s+=\s+([-+0-9.e]+)\s*$", log, re.M)}
+
+
 def mim_parameters(corner):
     """Area density and edge growth of cap_mim_m3_1 at the corner's cap section."""
     section = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}[corner]

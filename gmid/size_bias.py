@@ -2,7 +2,6 @@
 """Bias sizing from the gm/ID tables: beta multiplier, mirrors and the BIAS_OK node."""
 
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,12 +38,12 @@ HOLD_WIDTH, HOLD_LENGTH = 8.0, 0.5  # XN5
 HOLD_OKN = 0.4  # OKN at which XN5 lets go, below the threshold of XI2M
 HOLD_MARGIN = 0.05  # least OKA above the hold level, after the drop and over the samples
 
-# DROP INSIDE THE DOMAIN, BIAS ALONE
+# DROP INSIDE THE DOMAIN, BIAS AND TIMER
 DROP_FROM, DROP_TO = 1.98, 1.62
 DROP_AT, DROP_WATCH = 300e-6, 60e-6
 LOW_SETTLE = 80e-6  # at LOW_SUPPLY, after a 10 us fall from DROP_TO
 SAMPLES = 10
-JOBS = 2
+JOBS = 4
 
 # DEVICE CHOICES
 K = 8
@@ -151,8 +150,7 @@ def drop_run(corner, seed=None):
         f"meas tran low_supply find v(xb.oka) at={low_at:g}",
         f"meas tran released find v(dly) at={DROP_AT:g}",
         "print level lowest settled flag low_supply released", ".endc", ".end", ""])
-    log = kit.run_ngspice(deck, WORK / name)
-    values = {key: float(value) for key, value in re.findall(r"^(\S+)\s+=\s+([-+0-9.e]+)\s*$", log, re.M)}
+    values = kit.printed(kit.run_ngspice(deck, WORK / name))
     missing = [key for key in ("level", "lowest", "settled", "flag", "low_supply", "released") if key not in values]
     if missing:
         raise RuntimeError(f"{name}: {', '.join(missing)} not measured")
@@ -268,14 +266,15 @@ def main():
           f"nominal and {SAMPLES} mismatch samples (seeds 1 to {SAMPLES})")
     print(f"{'corner':8s} {'hold V':>6s} {'OKA V':>6s} {'lowest':>6s} {'1.62 V':>6s} {'samples':>14s} "
           f"{'3 sigma':>7s} {'margin':>6s} {'BIAS_OK':>7s}")
-    jobs = [(corner, seed) for corner in CORNERS for seed in [None] + list(range(1, SAMPLES + 1))]
+    seeds = [None] + list(range(1, SAMPLES + 1))
+    jobs = [(corner, seed) for corner in CORNERS for seed in seeds]
     with ThreadPoolExecutor(JOBS) as pool:
         runs = dict(zip(jobs, pool.map(lambda job: drop_run(*job), jobs)))
     for corner, (_, temp, _) in CORNERS.items():
         hold = hold_level(corner, temp)
         nominal = runs[corner, None]
-        lowest = [runs[corner, seed]["lowest"] for seed in range(1, SAMPLES + 1)]
-        flag = min(runs[corner, seed]["flag"] for seed in [None] + list(range(1, SAMPLES + 1)))
+        lowest = [runs[corner, seed]["lowest"] for seed in seeds[1:]]
+        flag = min(runs[corner, seed]["flag"] for seed in seeds)
         three_sigma = float(np.mean(lowest) - 3 * np.std(lowest, ddof=1))
         margin = min(lowest + [nominal["lowest"], three_sigma]) - hold
         print(f"{corner:8s} {hold:6.3f} {nominal['level']:6.3f} {nominal['lowest']:6.3f} "
@@ -285,8 +284,8 @@ def main():
             failures.append(f"{corner}: OKA {margin * 1e3:.0f} mV above the hold level after the drop")
         if flag < 0.9 * DROP_TO:
             failures.append(f"{corner}: BIAS_OK falls to {flag:.2f} V in the drop")
-        # the copy runs out of headroom near LOW_SUPPLY at ff_hot, which clips OKA
-        low = min(runs[corner, seed]["low_supply"] for seed in [None] + list(range(1, SAMPLES + 1)))
+        # the copy runs out of headroom at LOW_SUPPLY, which clips OKA
+        low = min(runs[corner, seed]["low_supply"] for seed in seeds)
         low_hold = hold_level(corner, temp, LOW_SUPPLY)
         print(f"{'':8s} at {LOW_SUPPLY} V: hold {low_hold:.3f} V, OKA {low:.3f} V at least")
         if low - low_hold < HOLD_MARGIN:

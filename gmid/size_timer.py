@@ -87,8 +87,7 @@ def design():
 def simulate(name, body, control, corner, mismatch=False, seed=SEED):
     deck = "\n".join([f"timer {name}", kit.corner_header(corner, mismatch, seed), body, ".control",
                       "set num_threads=1", *control, ".endc", ".end", ""])
-    log = kit.run_ngspice(deck, WORK / name)
-    return {key: float(value) for key, value in re.findall(r"^(\S+)\s+=\s+([-+0-9.e]+)\s*$", log, re.M)}
+    return kit.printed(kit.run_ngspice(deck, WORK / name))
 
 
 def mos(name, drain, gate, source, device, width, length):
