@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG = signoff/wadrail.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES = trip trim delay dip ramp idd startup loop cycle drop model testmode
+BENCHES = trip trim delay dip ramp idd startup loop cycle drop between model testmode
 TABLES = $(foreach device,nfet pfet,$(foreach corner,tt ss_cold ff_hot,build/gmid/$(device)_$(corner).npz))
 REQUIREMENTS = build/requirements.stamp
 

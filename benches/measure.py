@@ -171,8 +171,8 @@ def trim_figures(folder):
             "step_mv": float(np.max(np.abs(np.diff(trips)))) * 1e3}
 
 
-def transient(folder):
-    table = read_table(Path(folder) / "tran.txt")
+def transient(folder, name="tran.txt"):
+    table = read_table(Path(folder) / name)
     time = column(table, "time")
     vdd = column(table, "v(vdd)")
     rst = column(table, "v(rst_n)")
@@ -382,6 +382,34 @@ def drop_figures(folder):
     return {"errors": len(run.errors)}, run.errors
 
 
+def between_figures(folder):
+    """Reset held asserted on power-ups that end between the falling and the rising trip."""
+    timing = read_timing(Path(folder) / "timing.txt")
+    fall = falling_trip(folder)
+    rise = rising_trip(folder)
+    missing = [key for key in ("end_t", "level0", "level1") if key not in timing]
+    if missing:
+        raise MeasureError(f"timing.txt lacks {', '.join(missing)}")
+    errors = []
+    for case, label in enumerate(["power-up to 1.62 V", "power-up to the falling trip plus 35 mV"]):
+        key = f"level{case}"
+        _, time, vdd, rst, ratio = transient(folder, f"tran{case}.txt")
+        top = float(np.max(vdd))
+        # a level at or past the rising trip tests nothing, so it voids the run
+        if max(top, timing[key]) >= rise:
+            raise MeasureError(f"{label}: the supply reaches {max(top, timing[key]):.4f} V, not below "
+                               f"the rising trip of {rise:.4f} V")
+        run = Sequence(time, vdd, rst, ratio, fall, rise)
+        on = run.crossing(vdd, ASSERT_FROM_VDD, "rise", 0.0, f"{label}: supply at 1.0 V")
+        if on is not None and run.highest(on, timing["end_t"]) > ASSERTED:
+            released = [t for t in crossings(time, rst - HALF * vdd, 0.0, "rise") if t >= on]
+            where = (f", released at {released[0] * 1e6:.1f} us and {value_at(time, vdd, released[0]):.4f} V"
+                     if len(released) else "")
+            run.fail(f"{label} ({timing[key]:.4f} V): reset not held asserted{where}")
+        errors += run.errors
+    return {"errors": len(errors), "fall_v": fall, "rise_v": rise}, errors
+
+
 BENCHES = {
     "trip": trip_figures,
     "trim": trim_figures,
@@ -395,6 +423,7 @@ BENCHES = {
 SEQUENCES = {
     "cycle": cycle_figures,
     "drop": drop_figures,
+    "between": between_figures,
 }
 
 

@@ -353,3 +353,65 @@ def test_drop_without_its_timing_fails(tmp_path):
     write_timing(tmp_path / "timing.txt", {"drop_t": 460e-6})
     with pytest.raises(KeyError):
         measure.drop_figures(tmp_path)
+
+
+# POWER-UP BETWEEN THE TRIPS
+
+BETWEEN_FALL, BETWEEN_RISE = 1.5985, 1.6439
+BETWEEN_TIMING = {"end_t": 410e-6, "level0": 1.62, "level1": 1.6335}
+
+
+def between_case(folder, rst_points=(None, None), levels=(1.62, 1.6335)):
+    """Two 10 us power-ups held to 410 us; RST_N stays at 0 V unless a case gives its own points."""
+    static(folder, BETWEEN_FALL)
+    rise_ramp(folder, BETWEEN_FALL, BETWEEN_RISE)
+    time = np.linspace(0, 410e-6, 41001)
+    for case, level in enumerate(levels):
+        vdd = piecewise(time, [(0, 0.0), (10e-6, level), (410e-6, level)])
+        points = rst_points[case] or [(0, 0.0), (410e-6, 0.0)]
+        write_table(folder / f"tran{case}.txt", {"time": time, "v(vdd)": vdd,
+                                                 "v(rst_n)": piecewise(time, points)})
+    write_timing(folder / "timing.txt", dict(BETWEEN_TIMING, level0=levels[0], level1=levels[1]))
+
+
+def test_between_held_asserted(tmp_path):
+    between_case(tmp_path)
+    figures, errors = measure.between_figures(tmp_path)
+    assert errors == []
+    assert figures["errors"] == 0
+    assert figures["rise_v"] == pytest.approx(BETWEEN_RISE, abs=1e-4)
+
+
+def test_between_counts_a_release(tmp_path):
+    between_case(tmp_path, rst_points=(None, [(0, 0.0), (150e-6, 0.0), (150.1e-6, 1.6335),
+                                              (410e-6, 1.6335)]))
+    figures, errors = measure.between_figures(tmp_path)
+    assert figures["errors"] == 1
+    assert errors == ["power-up to the falling trip plus 35 mV (1.6335 V): reset not held asserted, "
+                      "released at 150.0 us and 1.6335 V"]
+
+
+def test_between_ignores_rst_n_below_1_v(tmp_path):
+    # RST_N follows the supply up to 0.9 V, before reset must be asserted
+    between_case(tmp_path, rst_points=([(0, 0.0), (5.5e-6, 0.9), (5.6e-6, 0.0), (410e-6, 0.0)], None))
+    assert measure.between_figures(tmp_path)[0]["errors"] == 0
+
+
+def test_between_level_past_the_rising_trip_voids_the_run(tmp_path):
+    between_case(tmp_path, levels=(1.62, 1.65))
+    with pytest.raises(measure.MeasureError, match="not below the rising trip"):
+        measure.between_figures(tmp_path)
+
+
+def test_between_without_its_second_power_up_fails(tmp_path):
+    between_case(tmp_path)
+    (tmp_path / "tran1.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.between_figures(tmp_path)
+
+
+def test_between_without_its_timing_fails(tmp_path):
+    between_case(tmp_path)
+    write_timing(tmp_path / "timing.txt", {"end_t": 410e-6, "level0": 1.62})
+    with pytest.raises(measure.MeasureError, match="lacks level1"):
+        measure.between_figures(tmp_path)
