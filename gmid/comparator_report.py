@@ -34,8 +34,8 @@ WRAP = 95  # prose lines of the generated document
 # Wiring of the drawn cell on the nodes that the delay estimate counts, from the extraction of
 # `signoff sim signoff/wadrail_comparator.toml cmp --corner tt` (netlists/wadrail_comparator.spice).
 # The simulation carries the same capacitors, so that both see the drawn wiring.
-WIRING = {"D1": 47.95e-15, "D2": 41.75e-15, "N7": 22.45e-15, "OUT": 14.42e-15, "P6": 25.09e-15}
-COUPLING = 26.39e-15  # D1 to D2, which move in opposite directions
+WIRING = {"D1": 47.53e-15, "D2": 42.11e-15, "N7": 22.96e-15, "OUT": 16.50e-15, "P6": 25.09e-15}
+COUPLING = 26.66e-15  # D1 to D2, which move in opposite directions
 
 # JUNCTIONS AND OVERLAPS AT TT
 # nshort_model and pshort_model of the kit (continuous/models_fet.spice): bottom (F/um2), side
@@ -240,8 +240,10 @@ class Estimate:
 
     def out(self, level):
         return {"gates": self.inverter_gates,
-                "overlaps": overlap("XM10") + overlap("XM12") + overlap("XI1N", 2) + overlap("XI1P", 2),
-                "junctions": junction("XM10", "d", VDD - level) + junction("XM12", "d", level),
+                "overlaps": overlap("XM10") + overlap("XM12") + overlap("XCL") + overlap("XI1N", 2)
+                + overlap("XI1P", 2),
+                "junctions": junction("XM10", "d", VDD - level) + junction("XM12", "d", level)
+                + junction("XCL", "d", level),
                 "wiring": WIRING["OUT"]}
 
     def cascode_source(self, level):
@@ -391,7 +393,7 @@ def report():
          "gates of XM4, XM6A, XM6B, XMN2; drains of XM4, XM2"),
         ("N7, NMOS mirror gate", estimate.mirror(estimate.mirror_balanced),
          "gates of XM7, XM8; drains of XM9, XM11"),
-        ("OUT", estimate.out(middle), "drains of XM10, XM12; gates of XI1N, XI1P"),
+        ("OUT", estimate.out(middle), "drains of XM10, XM12, XCL; gates of XI1N, XI1P"),
         ("P6, while XM10 is in triode", estimate.cascode_source(VDD - MIRROR_VDS / 2),
          "drains of XM6A, XM6B; source and gate of XM10"),
     ]:

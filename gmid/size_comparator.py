@@ -101,6 +101,56 @@ def headroom():
     return worst[0] >= MARGIN
 
 
+# START-UP CLEAR
+# XCL holds OUT low while BIAS_OK is low. Released, it leaks into OUT against the output current,
+# which the running comparator sets at B gm of the input devices per volt at the input; that leak,
+# so referred, must stay under a fiftieth of the offset row's 0.5 mV. With no bias current and
+# BIAS_OK low, OUT must sit below a tenth of the supply, where the first inverter reads it low.
+CLEAR_OFFSET_MAX = 10e-6
+CLEAR_LOW_MAX = 0.1
+CLEAR_OVERDRIVE = 0.01  # TAP above VREF, so that OUT sits high
+
+
+def clear_deck(corner):
+    supply = kit.CORNERS[corner][2]
+    xcl, xm2 = (f"@m.x1.{name}.m{kit.DEVICES['nfet']}" for name in ("xcl", "xm2"))
+    return "\n".join([
+        f"comparator clear {corner}", kit.header(corner), f".include {NETLIST}",
+        f"VDD VDD 0 {supply}", "VREF VREF 0 0.9", f"VTAP TAP 0 {0.9 + CLEAR_OVERDRIVE}",
+        f"IB VDD IBN {I_BIAS * BIAS_SCALE[corner]:.4g}", f"VOK OK 0 {supply}",
+        "X1 TAP VREF IBN OK GOOD CMP VDD 0 wadrail_comparator",
+        ".control", "set num_threads=1", "op",
+        f"let leak = abs({xcl}[id])", f"let gm_in = {xm2}[gm]", "let out_high = v(x1.out)/v(vdd)",
+        "print leak gm_in out_high",
+        "alter ib dc = 0", "alter vok dc = 0", "op",
+        "let out_low = v(x1.out)/v(vdd)", "print out_low",
+        ".endc", ".end", ""])
+
+
+def clear():
+    print(f"\nStart-up clear XCL: off-state leak into OUT with TAP {CLEAR_OVERDRIVE * 1e3:g} mV above VREF,"
+          f" referred to the input as leak/(B gm), and OUT with no bias and BIAS_OK low")
+    print(f"{'corner':8s} {'leak pA':>8s} {'gm nS':>7s} {'input uV':>9s} {'OUT/VDD released':>16s} {'OUT/VDD cleared':>15s}")
+    held = True
+    for corner in kit.CORNERS:
+        log = kit.run_ngspice(clear_deck(corner), WORK / f"clear_{corner}")
+        values = kit.printed(log)
+        missing = [key for key in ("leak", "gm_in", "out_high", "out_low") if key not in values]
+        if missing:
+            raise RuntimeError(f"{corner}: ngspice printed no {missing[0]}")
+        referred = values["leak"] / (B * values["gm_in"])
+        flags = []
+        if referred > CLEAR_OFFSET_MAX:
+            flags.append("leak over 10 uV")
+        if values["out_low"] > CLEAR_LOW_MAX:
+            flags.append("OUT not cleared")
+        held = held and not flags
+        print(f"{corner:8s} {values['leak'] * 1e12:8.2f} {values['gm_in'] * 1e9:7.0f} {referred * 1e6:9.3f} "
+              f"{values['out_high']:16.3f} {values['out_low']:15.4f}  {', '.join(flags)}")
+    return held
+
+
 if __name__ == "__main__":
     sizing_table()
-    sys.exit(0 if headroom() else 1)
+    room = headroom()
+    sys.exit(0 if clear() and room else 1)
