@@ -99,11 +99,12 @@ without any bias of its own, clears the capacitor and holds RST_N low. On a retu
 deep sag BIAS_OK stays low for a few microseconds, so the capacitor is cleared at full supply
 before the timer starts.
 
-Below the bias start the comparator's output stage has no current, and CMP can follow VDD. On
-a 1 ms ramp it stays high up to 1.0 V at tt, 1.15 V at ss_cold and 0.6 to 0.86 V at ff_hot,
-then falls and stays low until the supply passes the rising trip. On a 10 us ramp the bias
-starts later in the ramp, and CMP stays high up to 1.60 to 1.63 V. CMP is therefore not a
-valid supply flag until the bias has started. RST_N stays below 0.8 mV from 0.3 V up to the
+Below the bias start the comparator's output stage has no current. While BIAS_OK is low, a
+switch holds the comparator's output node low, so GOOD can rise only once the running
+comparator drives that node up. On the power-ups of the ramp bench CMP lies below half of VDD
+from 0.62 V up to the rising trip, at the three corners (nominal runs at 6634371). Below
+0.62 V the inverters lack supply and CMP can follow VDD, up to 0.36 V, so CMP is a valid
+supply flag only once the bias has started. RST_N stays below 0.8 mV from 0.3 V up to the
 rising trip at every corner, on both ramps and at both supply ends, because BIAS_OK gates the
 comparator's decision ahead of the timer (ramp bench, figure below).
 
@@ -119,9 +120,10 @@ takes the full release delay (cycle bench, sags to 1.0 V and 0.5 V; the levels b
 from scratch decks built from the dip bench's netlists at each corner, with sags from
 1.8 V held 200 us).
 
-Power-up must pass the rising trip. At the lowest corner supply of 1.62 V the monitor can
-stay in reset if it was powered up only to that level, because the rising trip of a trimmed
-part may lie up to 60 mV above its falling trip.
+Power-up must pass the rising trip, which for a trimmed part lies about 45 mV above its
+falling trip. A power-up that ends between the trips, for instance at 1.62 V, the lowest corner
+supply, holds reset until the supply passes the rising trip (between bench, row between_hold:
+10 us and 1 ms power-ups to 1.62 V and to the falling trip plus 35 mV, at the three corners).
 
 Trim
 ----
@@ -245,7 +247,7 @@ doc/crossings.rst.
 
 .. figure:: comparator_layout.png
 
-   Comparator layout, 82.7 um by 112.0 um: interdigitated input pair and mirrors with dummies
+   Comparator layout, 83.3 um by 115.6 um: interdigitated input pair and mirrors with dummies
    at both ends of each row (layout/comparator.py).
 
 .. figure:: divider_layout.png

@@ -41,6 +41,27 @@ Comparator
   carries the same wiring, and every figure lies within 10%, the delay 8% short (2456 ns
   against 2659 ns, ``python3 gmid/comparator_report.py``). The rest of the delay's error is
   the cascode bias, which leaves 0.26 V across XM5 and XM6 where it was designed for 0.2 V.
+- **A power-up between the trips released reset.** On a 10 us power-up to 1.62 V, or to the
+  falling trip plus 35 mV, RST_N rose although the supply never passed the rising trip: 98,
+  140 and 75 us after the start at tt, ss_cold and ff_hot (between bench at bb3be4a, both
+  levels at each corner; the 1 ms power-ups held reset). Before the bias runs, the output
+  stage has no current and OUT follows VDD up. At ss_cold BIAS_OK rose 29.7 us after the start,
+  20 us after the ramp, while OUT was still high, so the NAND passed it, GOOD rose and HS put
+  R_h back into the string. TAP then lay above VREF, and the running comparator held GOOD
+  high at the falling-trip ratio (scratch decks built from the ss_cold run folder). Attempt 1
+  is the fix: XCL, with an inverter on BIAS_OK, holds OUT low while BIAS_OK is low, so
+  OUT starts from the reset decision and rises only when the running comparator drives it.
+  After BIAS_OK, OUT stays under 0.062 of VDD on both levels and ramps at the three corners
+  (scratch decks), and the between bench gives no error at the three corners (6 runs), with 4
+  mismatch samples (24 runs, a scratch copy of the configuration with samples = 4) and at the
+  four crossings (8 runs). Scratch decks with the supply through 1 ohm and the pins through
+  1 kohm, and at ff and -40 C on a ramp to 1.62 V, also held reset. The cost is a later GOOD on
+  10 us ramps: the release delay there is 4 to 10 us longer (144.6 against 134.3 us at ss_cold
+  and 1.7 V, nominal ``signoff sim`` of the ramp bench at 6634371 and bb3be4a), and 1 ms ramps
+  move by under 1 us. CMP now lies below half of VDD from 0.62 V up to the rising trip. XCL leaks 4.8 pA at
+  ff_hot, 1.9 uV at the input (gmid/size_comparator.py), and the cell grew from 82.7 by
+  112.0 um to 83.3 by 115.6 um. The divider is unchanged, so its tap settling, listed in
+  signoff/pending, is too.
 
 Bias
 ----

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, from the specification an
 plan alone. Each fault was kept only with a failing case worked through at its worst
 corner. A second reading of the plan added R9 and R10. A review of the first cut, with its
 runs, added R11 to R14, whose fixes came after it, a review at the signed-off
-specification added R15 to R25, and runs after it added R26 (last sections). No limit was
+specification added R15 to R25, and runs after it added R26 and R27 (last sections). No limit was
 eased.
 
 .. list-table::
@@ -252,3 +252,9 @@ Findings after the sign-off
      - high
      - Timer holds C_T at VDD once released; six-unit flag copy; wider XN5.
      - row drop_hold
+   * - R27
+     - A 10 us power-up to 1.62 V, between the trips, released reset: CMP followed VDD before
+       the bias ran, and GOOD rose with BIAS_OK.
+     - low
+     - XCL holds OUT low until BIAS_OK rises.
+     - row between_hold

@@ -43,8 +43,8 @@ and 45.6 minutes on 2 cores (`taskset -c 0,1 bash .ci/run`, same commit). Each r
 the least, typical (tt) and greatest figure over the corners, supply ends and mismatch samples
 that the row names, and the number of runs. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The model and the transistor trip
-are compared on the same mismatch draw. drop_hold is a row of our own, beside the
-specification's. doc/results.py writes the same table into the datasheet, with every row's
+are compared on the same mismatch draw. drop_hold and between_hold are rows of our own, beside
+the specification's. doc/results.py writes the same table into the datasheet, with every row's
 figures at each corner.
 
 | Row | Figure | Unit | Limit | Least | Typical | Greatest | Runs |
@@ -96,7 +96,7 @@ The drawn cells' own rows, from the same CI run:
 | offset | systematic comparator offset at 1.45, 1.6 and 1.98 V (mV) | -0.5 to 0.5 | -0.003 to 0.012 | -0.013 to 0.008 | 0.002 to 0.017 |
 | ratio_mid | divider TAP/VDD at code 16 | 0.56145 to 0.56250 | 0.56197 | 0.56192 | 0.56203 |
 
-The drawn comparator is 82.7 um by 112.0 um (9263 um2) and the divider 56.1 um by 264.5 um
+The drawn comparator is 83.3 um by 115.6 um (9630 um2) and the divider 56.1 um by 264.5 um
 (14844 um2). Both pass DRC and LVS in their own configurations. The four planted faults are a
 divider tap segment of the wrong length (caught by trim_step, 3.63 to 3.75 mV), a
 common-centroid unit drawn one contact short (LVS), the R_h switch's gate wired to GOOD instead
@@ -130,7 +130,7 @@ The project needs `signoff`, its sign-off command (`signoff help`). Only a run w
 line is SIGNOFF PASS is signed off. While items stand in signoff/pending the run ends with
 SIGNOFF OPEN. signoff/wadrail.toml holds the six leaf cells, every bench of the whole circuit,
 the model's and the trim controller's command benches, the layouts of the drawn cells, the
-planted faults and drop_hold, a row of our own, and includes the locked limits in
+planted faults and drop_hold and between_hold, rows of our own, and includes the locked limits in
 signoff/wadrail.limits.toml and signoff/corners.limits.toml, which are copied unchanged. The
 comparator and the divider each have a configuration of kind analog (DRC, LVS, extraction
 and one row on the block alone). signoff/crossings/ holds the crossing corners, which CI
