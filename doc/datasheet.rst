@@ -85,8 +85,16 @@ Once the supply passes the rising trip, the timer charges its capacitor with 10 
 releases RST_N after 50 to 200 us. When the supply falls below the falling trip, the timer
 discharges the capacitor with 300 nA and RST_N asserts within 20 us. A dip shorter than the
 discharge time leaves the capacitor above the lower threshold of the Schmitt trigger, so a
-1 us dip to 1.45 V gives no reset. Once reset has asserted, the capacitor is cleared to 0 V,
-so every release takes the full delay.
+1 us dip to 1.45 V gives no reset. When the Schmitt output falls while GOOD is still low, the
+capacitor is cleared to 0 V and the release takes the full delay. A dip that ends just as
+reset asserts can leave the capacitor partly charged, and reset is then released sooner than
+the full delay. At ff_hot, dips from 1.8 V to 1.45 V with 100 ns edges that lasted 4.0 and
+4.1 us gave resets released 16 and 20 us after the supply passed the rising trip, with the
+capacitor no lower than 0.69 and 0.65 V, while a 4.2 us dip cleared it and took the full
+71 us. These come from scratch decks in the benches' harness, run on the netlists before the
+comparator's clear switch, which acts only while BIAS_OK is low and so not in such a dip. The
+specification sets the release delay on power-up ramps only; a system that needs a minimum
+reset width after a brown-out cannot take it from RST_N.
 
 While reset is released and GOOD and BIAS_OK are high, a switch holds the capacitor at VDD.
 A fast fall of the supply inside the domain therefore leaves no charge above VDD, which

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, from the specification an
 plan alone. Each fault was kept only with a failing case worked through at its worst
 corner. A second reading of the plan added R9 and R10. A review of the first cut, with its
 runs, added R11 to R14, whose fixes came after it, a review at the signed-off
-specification added R15 to R25, and runs after it added R26 and R27 (last sections). No limit was
+specification added R15 to R25, and runs after it added R26 to R28 (last sections). No limit was
 eased.
 
 .. list-table::
@@ -258,3 +258,9 @@ Findings after the sign-off
      - low
      - XCL holds OUT low until BIAS_OK rises.
      - row between_hold
+   * - R28
+     - The datasheet said that every release after an asserted reset takes the full delay. A
+       dip ending as reset asserts leaves C_T partly charged: 16 us at ff_hot.
+     - low
+     - The datasheet states the clear condition and the shorter release.
+     - datasheet, Operation
