@@ -47,7 +47,8 @@ Results
 -------
 
 Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ramp idd cycle
---corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc --samples 0`` at commit d323fb1:
+--corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc --samples 0`` with the netlists
+and layouts of commit 6634371:
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +61,10 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
      - ff_hot_highrc
    * - trip delay (trip_delay), us
      - at most 20
-     - 15.63
-     - 4.59
-     - 6.71
-     - 10.86
+     - 15.54
+     - 4.64
+     - 6.68
+     - 10.90
    * - lowest RST_N/VDD in the dip (dip)
      - at least 0.8
      - 0.954
@@ -72,21 +73,21 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
      - 0.954
    * - release delay, 10 us ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
-     - 134.3 / 149.6
-     - 67.1 / 84.1
-     - 88.0 / 97.1
-     - 103.2 / 127.1
+     - 144.6 / 154.6
+     - 73.1 / 83.3
+     - 97.1 / 102.0
+     - 109.1 / 127.1
    * - release delay, 1 ms ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
-     - 127.9 / 142.0
-     - 69.0 / 73.1
-     - 83.0 / 87.1
-     - 105.2 / 118.9
+     - 128.9 / 142.1
+     - 69.5 / 73.2
+     - 83.4 / 87.2
+     - 105.4 / 119.1
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 1.3e-5
+     - 7.3e-6
      - 9.9e-6
-     - 1.4e-5
+     - 7.2e-6
      - 9.9e-6
    * - supply at release (release_vdd), V
      - at least 1.6
@@ -97,9 +98,9 @@ Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ram
    * - supply current, released (idd), uA
      - at most 3
      - 0.75
-     - 1.11
+     - 1.12
      - 0.98
-     - 0.83
+     - 0.86
    * - wrong reset states in the cycle bench (function)
      - 0
      - 0
@@ -113,11 +114,21 @@ The delay bench steps the supply from the corner's own level, so at ss_cold_high
 fall itself, the fault that the drop bench below shows, and not from the comparator (scratch
 decks built from the run folder, with and without the fix).
 
+Against the netlists of d323fb1, the 10 us power-ups release up to 10.3 us later, because the
+comparator's clear switch now holds GOOD low until the running comparator drives it up; at
+ff_hot_low and 1.98 V the release comes 0.8 us sooner and at ff_hot_highrc and 1.98 V at the
+same time.
+
 The drop bench runs with the 10 samples of its row at every crossing, from ``signoff sim
 signoff/crossings/crossings.toml drop --corner
-ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1. No run of the 40
-asserted reset (row drop_hold). Before the fix, 3 of the first 4 samples at ss_cold_lowrc
+ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` with the netlists and layouts of
+6634371. No run of the 40 asserted reset (row drop_hold). Before the fix, 3 of the first 4 samples at ss_cold_lowrc
 asserted reset after the fall (58b3b0f, design notes).
+
+The between bench, nominal, from ``signoff sim signoff/crossings/crossings.toml between
+--corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` with the netlists and layouts
+of 6634371: no power-up of the 8, 10 us and 1 ms to 1.62 V and to the falling trip plus
+35 mV, released reset (row between_hold).
 
 Bias alone, from ``signoff sim signoff/crossings/crossings.toml startup loop --corner
 ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1:
@@ -144,8 +155,9 @@ ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1:
      - 0.362
      - 0.341
 
-Drawn blocks alone, from ``signoff sim signoff/crossings/divider.toml div`` and ``signoff sim
-signoff/crossings/comparator.toml cmp`` at the same four corners:
+Drawn blocks alone, from ``signoff sim signoff/crossings/divider.toml div`` at d323fb1 and
+``signoff sim signoff/crossings/comparator.toml cmp`` with the layout of 6634371, at the same
+four corners:
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +176,10 @@ signoff/crossings/comparator.toml cmp`` at the same four corners:
      - 0.56203
    * - systematic comparator offset at 1.45, 1.6 and 1.98 V (offset), mV
      - -0.5 to 0.5
-     - -0.013 to 0.008
-     - 0.002 to 0.017
-     - -0.013 to 0.008
-     - 0.002 to 0.017
+     - -0.008 to 0.008
+     - 0.002 to 0.022
+     - -0.008 to 0.008
+     - 0.002 to 0.022
 
 The trim bench runs at 27 C, so only the resistor and capacitor crossings change it. From
 ``signoff sim signoff/crossings/crossings.toml trim --corner ss_cold_lowrc,ff_hot_highrc``:
@@ -206,7 +218,8 @@ ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` into build/crossings and p
 least and greatest figure of each row at each corner. Each cell below gives those two figures
 over the samples, ramps and supply ends. For untrimmed they are the mean less and plus 3
 sigma. CI does not run the target. Every row was met at every crossing in the run of
-``make crossings JOBS=8`` at commit d323fb1, which took 5.9 minutes (44 CPU minutes).
+``make crossings JOBS=8`` with the netlists and layouts of 6634371. The comparator's three new
+devices take their own mismatch draws, so every sample's draw differs from that of d323fb1.
 
 .. list-table::
    :header-rows: 1
@@ -219,37 +232,37 @@ sigma. CI does not run the target. Every row was met at every crossing in the ru
      - ff_hot_highrc
    * - falling trip after trim, 10 samples (trip_fall), V
      - 1.585 to 1.615
-     - 1.5980 to 1.6004
-     - 1.5973 to 1.5997
-     - 1.5975 to 1.5999
-     - 1.5972 to 1.5998
+     - 1.5973 to 1.6000
+     - 1.5969 to 1.5997
+     - 1.5973 to 1.6000
+     - 1.5969 to 1.5997
    * - rising less falling trip, 10 samples (hysteresis), mV
      - 30 to 60
-     - 44.98 to 45.84
-     - 44.76 to 45.62
-     - 44.78 to 45.72
-     - 44.93 to 45.82
+     - 45.09 to 45.70
+     - 44.86 to 45.59
+     - 44.92 to 45.54
+     - 45.04 to 45.77
    * - untrimmed falling trip, 10 samples (untrimmed, stretch), V
      - 1.555 to 1.645
-     - 1.5897 to 1.6137
-     - 1.5896 to 1.6132
-     - 1.5900 to 1.6134
-     - 1.5894 to 1.6135
+     - 1.5956 to 1.6101
+     - 1.5954 to 1.6098
+     - 1.5958 to 1.6100
+     - 1.5953 to 1.6099
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 8.7e-8 to 1.3e-5
+     - 8.7e-8 to 7.3e-6
      - 1.0e-7 to 9.9e-6
-     - 8.7e-8 to 1.4e-5
+     - 8.7e-8 to 7.2e-6
      - 1.0e-7 to 9.9e-6
    * - release delay, 10 samples (release_delay), us
      - 50 to 200
-     - 125.1 to 163.2
-     - 66.1 to 89.0
-     - 80.5 to 104.6
-     - 101.3 to 134.6
+     - 121.5 to 163.1
+     - 66.5 to 87.1
+     - 78.8 to 107.0
+     - 101.7 to 132.1
    * - supply at release (release_vdd), V
      - at least 1.6
-     - 1.6999 to 1.9800
+     - 1.6999 to 1.9799
      - 1.6999 to 1.9799
      - 1.6998 to 1.9799
      - 1.6999 to 1.9799

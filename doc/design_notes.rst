@@ -56,9 +56,9 @@ Comparator
   mismatch samples (24 runs, a scratch copy of the configuration with samples = 4) and at the
   four crossings (8 runs). Scratch decks with the supply through 1 ohm and the pins through
   1 kohm, and at ff and -40 C on a ramp to 1.62 V, also held reset. The cost is a later GOOD on
-  10 us ramps: the release delay there is 4 to 10 us longer (144.6 against 134.3 us at ss_cold
-  and 1.7 V, nominal ``signoff sim`` of the ramp bench at 6634371 and bb3be4a), and 1 ms ramps
-  move by under 1 us. CMP now lies below half of VDD from 0.62 V up to the rising trip. XCL leaks 4.8 pA at
+  10 us ramps: the release delay there is up to 10.3 us longer (144.6 against 134.3 us at
+  ss_cold and 1.7 V; 0.8 us shorter at ff_hot and 1.98 V; nominal ``signoff sim`` of the ramp
+  bench at 6634371 and bb3be4a), and 1 ms ramps move by under 1.1 us. CMP now lies below half of VDD from 0.62 V up to the rising trip. XCL leaks 4.8 pA at
   ff_hot, 1.9 uV at the input (gmid/size_comparator.py), and the cell grew from 82.7 by
   112.0 um to 83.3 by 115.6 um. The divider is unchanged, so its tap settling, listed in
   signoff/pending, is too.
