@@ -38,6 +38,7 @@ STALE = re.compile(r"doAnalyses: too many iterations without convergence", re.IG
 TAPS = [f"v(xdiv.t{code:02d})" for code in range(trip.CODES)]
 ANALOG_NETS = {"vref", "refs", "ibn_cmp", "bias_ok", "loop", "ibn_tmr", "ibp_tmr"}
 LOOP_STATE = ["good", "cmp", "hs", "xcmp.out", "xcmp.n1", "xcmp.n2", "xcmp.n3", "xcmp.ng"]
+BIAS_RUNNING = f".nodeset v(bias_ok)={trip.FORCED_SUPPLY} v(xcmp.bokb)=0\n"
 PINS = ["vdd", "test"] + [f"trim{bit}" for bit in reversed(range(trip.BITS))]
 BLOCK_VECTORS = ["v(vdd)", "i(vdiv)", "v(xdiv.hys)", "v(tapc)", "v(vref)", "v(cmp)"] + TAPS
 HIGHEST_CODE = trip.CODES - 1
@@ -629,9 +630,13 @@ def main():
     folder, header, netlist, temp = environment()
 
     # A first operating point gives nodesets, without which every later point of this circuit
-    # starts gmin stepping and costs several times as long.
+    # starts gmin stepping and costs several times as long. It starts from BIAS_OK high and
+    # the comparator's inverted flag low, as with the bias running: without that guess, once the
+    # comparator's clear switch was added, gmin and source stepping failed at ss_cold sample 1
+    # and the transient operating point ran past the bench's time limit.
     run(folder, "settle", deck("Wadrail model: balance point and released comparator",
-                               block_circuit(header, netlist, "klu"), settle_control(temp)))
+                               block_circuit(header, netlist, "klu"), settle_control(temp),
+                               BIAS_RUNNING))
     run(folder, "blocks", deck("Wadrail model: divider and comparator apart",
                                block_circuit(header, netlist), blocks_control(temp),
                                nodesets(folder / "nodes.txt", block_guess)))
