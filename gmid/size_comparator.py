@@ -106,7 +106,9 @@ def headroom():
 # which the running comparator sets at B gm of the input devices per volt at the input; that leak,
 # so referred, must stay under a fiftieth of the offset row's 0.5 mV. With no bias current and
 # BIAS_OK low, OUT must sit below a tenth of the supply, where the first inverter reads it low.
+# The inverter on BIAS_OK idles with its PMOS off, whose leak must stay under 1 nA.
 CLEAR_OFFSET_MAX = 10e-6
+CLEAR_INVERTER_MAX = 1e-9
 CLEAR_LOW_MAX = 0.1
 CLEAR_OVERDRIVE = 0.01  # TAP above VREF, so that OUT sits high
 
@@ -114,6 +116,7 @@ CLEAR_OVERDRIVE = 0.01  # TAP above VREF, so that OUT sits high
 def clear_deck(corner):
     supply = kit.CORNERS[corner][2]
     xcl, xm2 = (f"@m.x1.{name}.m{kit.DEVICES['nfet']}" for name in ("xcl", "xm2"))
+    xbip = f"@m.x1.xbip.m{kit.DEVICES['pfet']}"
     return "\n".join([
         f"comparator clear {corner}", kit.header(corner), f".include {NETLIST}",
         f"VDD VDD 0 {supply}", "VREF VREF 0 0.9", f"VTAP TAP 0 {0.9 + CLEAR_OVERDRIVE}",
@@ -121,7 +124,7 @@ def clear_deck(corner):
         "X1 TAP VREF IBN OK GOOD CMP VDD 0 wadrail_comparator",
         ".control", "set num_threads=1", "op",
         f"let leak = abs({xcl}[id])", f"let gm_in = {xm2}[gm]", "let out_high = v(x1.out)/v(vdd)",
-        "print leak gm_in out_high",
+        f"let inverter = abs({xbip}[id])", "print leak gm_in out_high inverter",
         "alter ib dc = 0", "alter vok dc = 0", "op",
         "let out_low = v(x1.out)/v(vdd)", "print out_low",
         ".endc", ".end", ""])
@@ -129,24 +132,29 @@ def clear_deck(corner):
 
 def clear():
     print(f"\nStart-up clear XCL: off-state leak into OUT with TAP {CLEAR_OVERDRIVE * 1e3:g} mV above VREF,"
-          f" referred to the input as leak/(B gm), and OUT with no bias and BIAS_OK low")
-    print(f"{'corner':8s} {'leak pA':>8s} {'gm nS':>7s} {'input uV':>9s} {'OUT/VDD released':>16s} {'OUT/VDD cleared':>15s}")
+          f" referred to the input as leak/(B gm), OUT with no bias and BIAS_OK low, and the leak of"
+          f" XBIP, off while BIAS_OK is high")
+    print(f"{'corner':8s} {'leak pA':>8s} {'gm nS':>7s} {'input uV':>9s} {'OUT/VDD released':>16s} "
+          f"{'OUT/VDD cleared':>15s} {'XBIP pA':>8s}")
     held = True
     for corner in kit.CORNERS:
         log = kit.run_ngspice(clear_deck(corner), WORK / f"clear_{corner}")
         values = kit.printed(log)
-        missing = [key for key in ("leak", "gm_in", "out_high", "out_low") if key not in values]
+        missing = [key for key in ("leak", "gm_in", "out_high", "out_low", "inverter") if key not in values]
         if missing:
             raise RuntimeError(f"{corner}: ngspice printed no {missing[0]}")
         referred = values["leak"] / (B * values["gm_in"])
         flags = []
         if referred > CLEAR_OFFSET_MAX:
-            flags.append("leak over 10 uV")
+            flags.append(f"leak over {CLEAR_OFFSET_MAX * 1e6:g} uV")
         if values["out_low"] > CLEAR_LOW_MAX:
             flags.append("OUT not cleared")
+        if values["inverter"] > CLEAR_INVERTER_MAX:
+            flags.append(f"XBIP over {CLEAR_INVERTER_MAX * 1e9:g} nA")
         held = held and not flags
         print(f"{corner:8s} {values['leak'] * 1e12:8.2f} {values['gm_in'] * 1e9:7.0f} {referred * 1e6:9.3f} "
-              f"{values['out_high']:16.3f} {values['out_low']:15.4f}  {', '.join(flags)}")
+              f"{values['out_high']:16.3f} {values['out_low']:15.4f} {values['inverter'] * 1e12:8.3f}  "
+              f"{', '.join(flags)}")
     return held
 
 

@@ -59,8 +59,8 @@ XI4N  GOOD N3   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 * While the bias is off the output stage has no current and OUT follows the supply up. XCL holds
 * OUT low until BIAS_OK rises, so that GOOD can rise only once the running comparator drives OUT
 * up: a supply between the trips then leaves OUT low and R_h shorted.
-XBIP  BOKB BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, inverts BIAS_OK
-XBIN  BOKB BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, inverts BIAS_OK
+XBIP  BOKB BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic, inverts BIAS_OK; L of 0.5 um, because at 0.15 um it leaked 37 nA at ff_hot
+XBIN  BOKB BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic, inverts BIAS_OK
 XCL   OUT  BOKB VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clear switch, off-state leak about 5 pA at ff_hot, under 3 uV at the input
 
 .ends wadrail_comparator
