@@ -48,7 +48,7 @@ Results
 
 Whole circuit, from ``signoff sim signoff/crossings/crossings.toml delay dip ramp idd cycle
 --corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc --samples 0`` with the netlists
-and layouts of commit 6634371:
+and layouts of commit b286a62:
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +61,9 @@ and layouts of commit 6634371:
      - ff_hot_highrc
    * - trip delay (trip_delay), us
      - at most 20
-     - 15.54
-     - 4.64
-     - 6.68
+     - 15.52
+     - 4.61
+     - 6.77
      - 10.90
    * - lowest RST_N/VDD in the dip (dip)
      - at least 0.8
@@ -74,20 +74,20 @@ and layouts of commit 6634371:
    * - release delay, 10 us ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
      - 144.6 / 154.6
-     - 73.1 / 83.3
-     - 97.1 / 102.0
-     - 109.1 / 127.1
+     - 73.1 / 84.4
+     - 96.2 / 102.0
+     - 109.7 / 127.0
    * - release delay, 1 ms ramp to 1.7 / 1.98 V (release_delay), us
      - 50 to 200
-     - 128.9 / 142.1
-     - 69.5 / 73.2
-     - 83.4 / 87.2
-     - 105.4 / 119.1
+     - 128.7 / 142.0
+     - 69.5 / 73.1
+     - 84.0 / 87.9
+     - 105.2 / 118.2
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 7.3e-6
+     - 7.6e-6
      - 9.9e-6
-     - 7.2e-6
+     - 7.7e-6
      - 9.9e-6
    * - supply at release (release_vdd), V
      - at least 1.6
@@ -98,9 +98,9 @@ and layouts of commit 6634371:
    * - supply current, released (idd), uA
      - at most 3
      - 0.75
-     - 1.12
+     - 1.11
      - 0.98
-     - 0.86
+     - 0.83
    * - wrong reset states in the cycle bench (function)
      - 0
      - 0
@@ -116,18 +116,17 @@ decks built from the run folder, with and without the fix).
 
 Against the netlists of d323fb1, the 10 us power-ups release up to 10.3 us later, because the
 comparator's clear switch now holds GOOD low until the running comparator drives it up; at
-ff_hot_low and 1.98 V the release comes 0.8 us sooner and at ff_hot_highrc and 1.98 V at the
-same time.
+ff_hot_highrc and 1.98 V the release moved by 0.1 us.
 
 The drop bench runs with the 10 samples of its row at every crossing, from ``signoff sim
 signoff/crossings/crossings.toml drop --corner
 ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` with the netlists and layouts of
-6634371. No run of the 40 asserted reset (row drop_hold). Before the fix, 3 of the first 4 samples at ss_cold_lowrc
+b286a62. No run of the 40 asserted reset (row drop_hold). Before the fix, 3 of the first 4 samples at ss_cold_lowrc
 asserted reset after the fall (58b3b0f, design notes).
 
 The between bench, nominal, from ``signoff sim signoff/crossings/crossings.toml between
 --corner ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` with the netlists and layouts
-of 6634371: no power-up of the 8, 10 us and 1 ms to 1.62 V and to the falling trip plus
+of b286a62: no power-up of the 8, 10 us and 1 ms to 1.62 V and to the falling trip plus
 35 mV, released reset (row between_hold).
 
 Bias alone, from ``signoff sim signoff/crossings/crossings.toml startup loop --corner
@@ -156,7 +155,7 @@ ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` at commit d323fb1:
      - 0.341
 
 Drawn blocks alone, from ``signoff sim signoff/crossings/divider.toml div`` at d323fb1 and
-``signoff sim signoff/crossings/comparator.toml cmp`` with the layout of 6634371, at the same
+``signoff sim signoff/crossings/comparator.toml cmp`` with the layout of b286a62, at the same
 four corners:
 
 .. list-table::
@@ -218,8 +217,9 @@ ss_cold_high,ff_hot_low,ss_cold_lowrc,ff_hot_highrc`` into build/crossings and p
 least and greatest figure of each row at each corner. Each cell below gives those two figures
 over the samples, ramps and supply ends. For untrimmed they are the mean less and plus 3
 sigma. CI does not run the target. Every row was met at every crossing in the run of
-``make crossings JOBS=8`` with the netlists and layouts of 6634371. The comparator's three new
-devices take their own mismatch draws, so every sample's draw differs from that of d323fb1.
+``make crossings JOBS=8`` with the netlists and layouts of b286a62. The comparator's three new
+devices change the order and sizes of the extracted devices that take mismatch draws, so
+every sample's draw differs from that of d323fb1.
 
 .. list-table::
    :header-rows: 1
@@ -232,40 +232,40 @@ devices take their own mismatch draws, so every sample's draw differs from that 
      - ff_hot_highrc
    * - falling trip after trim, 10 samples (trip_fall), V
      - 1.585 to 1.615
-     - 1.5973 to 1.6000
-     - 1.5969 to 1.5997
-     - 1.5973 to 1.6000
-     - 1.5969 to 1.5997
+     - 1.5968 to 1.5994
+     - 1.5969 to 1.5995
+     - 1.5967 to 1.5995
+     - 1.5972 to 1.5997
    * - rising less falling trip, 10 samples (hysteresis), mV
      - 30 to 60
-     - 45.09 to 45.70
-     - 44.86 to 45.59
-     - 44.92 to 45.54
-     - 45.04 to 45.77
+     - 45.04 to 45.81
+     - 44.83 to 45.56
+     - 44.87 to 45.66
+     - 45.01 to 45.95
    * - untrimmed falling trip, 10 samples (untrimmed, stretch), V
      - 1.555 to 1.645
-     - 1.5956 to 1.6101
-     - 1.5954 to 1.6098
-     - 1.5958 to 1.6100
-     - 1.5953 to 1.6099
+     - 1.5913 to 1.6105
+     - 1.5911 to 1.6101
+     - 1.5915 to 1.6103
+     - 1.5909 to 1.6102
    * - highest RST_N/VDD before the rising trip (assert_early)
      - at most 0.1
-     - 8.7e-8 to 7.3e-6
+     - 8.7e-8 to 7.6e-6
      - 1.0e-7 to 9.9e-6
-     - 8.7e-8 to 7.2e-6
+     - 8.7e-8 to 7.7e-6
      - 1.0e-7 to 9.9e-6
    * - release delay, 10 samples (release_delay), us
      - 50 to 200
-     - 121.5 to 163.1
+     - 121.6 to 162.1
      - 66.5 to 87.1
-     - 78.8 to 107.0
-     - 101.7 to 132.1
+     - 80.0 to 107.2
+     - 101.5 to 132.1
    * - supply at release (release_vdd), V
      - at least 1.6
      - 1.6999 to 1.9799
      - 1.6999 to 1.9799
-     - 1.6998 to 1.9799
      - 1.6999 to 1.9799
+     - 1.6998 to 1.9799
 
 What was not run
 ----------------

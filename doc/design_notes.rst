@@ -51,17 +51,23 @@ Comparator
   high at the falling-trip ratio (scratch decks built from the ss_cold run folder). Attempt 1
   is the fix: XCL, with an inverter on BIAS_OK, holds OUT low while BIAS_OK is low, so
   OUT starts from the reset decision and rises only when the running comparator drives it.
-  After BIAS_OK, OUT stays under 0.062 of VDD on both levels and ramps at the three corners
-  (scratch decks), and the between bench gives no error at the three corners (6 runs), with 4
-  mismatch samples (24 runs, a scratch copy of the configuration with samples = 4) and at the
-  four crossings (8 runs). Scratch decks with the supply through 1 ohm and the pins through
-  1 kohm, and at ff and -40 C on a ramp to 1.62 V, also held reset. The cost is a later GOOD on
-  10 us ramps: the release delay there is up to 10.3 us longer (144.6 against 134.3 us at
-  ss_cold and 1.7 V; 0.8 us shorter at ff_hot and 1.98 V; nominal ``signoff sim`` of the ramp
-  bench at 6634371 and bb3be4a), and 1 ms ramps move by under 1.1 us. CMP now lies below half of VDD from 0.62 V up to the rising trip. XCL leaks 4.8 pA at
-  ff_hot, 1.9 uV at the input (gmid/size_comparator.py), and the cell grew from 82.7 by
-  112.0 um to 83.3 by 115.6 um. The divider is unchanged, so its tap settling, listed in
-  signoff/pending, is too.
+  With the netlists of b286a62, OUT stays under 0.068 of VDD after BIAS_OK on both levels and
+  ramps at the three corners (scratch decks), and the between bench gives no error at the three
+  corners (6 runs), with 4 mismatch samples (24 runs, a scratch copy of the configuration with
+  samples = 4) and at the four crossings (8 runs). Scratch decks with the supply through 1 ohm
+  and the pins through 1 kohm, and at ff and -40 C on a ramp to 1.62 V, also held reset. The
+  cost is a later GOOD on 10 us ramps: the release delay there is 0.3 to 10.3 us longer (144.6
+  against 134.3 us at ss_cold and 1.7 V, nominal ``signoff sim`` of the ramp bench at b286a62
+  and bb3be4a), and 1 ms ramps move by under 0.8 us. CMP now lies below half of VDD from
+  0.67 V up to the rising trip. XCL leaks 4.8 pA at ff_hot, 1.9 uV at the input
+  (gmid/size_comparator.py), and the cell grew from 82.7 by 112.0 um to 83.3 by 115.6 um. The
+  divider is unchanged, so its tap settling, listed in signoff/pending, is too.
+- **A leaky inverter on BIAS_OK.** The first cut of the clear switch's inverter used
+  L = 0.15 um, as the cell's other logic does. Its PMOS, off while BIAS_OK is high, leaked
+  37 nA at ff_hot and 1.98 V, and the idle current there rose from 1.08 to 1.12 uA (CI run of
+  284e947). At L = 0.5 um, as in the buffer, it leaks 19 fA, and ff_hot is back at 1.08 uA
+  (``signoff sim`` of the idd bench at b286a62). gmid/size_comparator.py now flags more than
+  1 nA there.
 
 Bias
 ----
