@@ -110,8 +110,8 @@ before the timer starts.
 Below the bias start the comparator's output stage has no current. While BIAS_OK is low, a
 switch holds the comparator's output node low, so GOOD can rise only once the running
 comparator drives that node up. On the power-ups of the ramp bench CMP lies below half of VDD
-from 0.62 V up to the rising trip, at the three corners (nominal runs at 6634371). Below
-0.62 V the inverters lack supply and CMP can follow VDD, up to 0.36 V, so CMP is a valid
+from 0.67 V up to the rising trip, at the three corners (nominal runs at b286a62). Below
+0.67 V the inverters lack supply and CMP can follow VDD, up to 0.50 V, so CMP is a valid
 supply flag only once the bias has started. RST_N stays below 0.8 mV from 0.3 V up to the
 rising trip at every corner, on both ramps and at both supply ends, because BIAS_OK gates the
 comparator's decision ahead of the timer (ramp bench, figure below).
@@ -182,9 +182,9 @@ from the released state.
 
 The trip noise is the comparator's input noise and the string's thermal noise at TAP, shaped
 by the comparator's gain and integrated from 0.1 Hz, referred to the supply. Slower noise
-counts as drift. The comparator's noise bandwidth is 2 to 43 Hz, so its flicker noise
-dominates, and the six-sigma trip noise is 0.12 to 0.22 mV against the 1.2 mV that the
-error budget allows (model bench in the sign-off run of the CI at commit 1aea36e, 5 samples
+counts as drift. The comparator's noise bandwidth is 49 to 109 Hz, so its flicker noise
+dominates, and the six-sigma trip noise is 0.20 to 0.25 mV against the 1.2 mV that the
+error budget allows (model bench in the sign-off run of the CI at commit 4bab621, 5 samples
 at each corner). ngspice's devices are silent in transient, so these figures are an estimate from
 ``.noise``.
 
@@ -201,7 +201,7 @@ ramps and at both supply ends.
 .. include:: corners.rst
 
 The idle current is judged at tt, and ``signoff sim signoff/wadrail.toml idd --corner
-ss_cold,ff_hot`` at commit d323fb1 gave 0.73 uA at ss_cold and 1.08 uA at ff_hot. The drawn cells' own rows are:
+ss_cold,ff_hot`` at commit b286a62 gave 0.73 uA at ss_cold and 1.08 uA at ff_hot. The drawn cells' own rows are:
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +212,8 @@ ss_cold,ff_hot`` at commit d323fb1 gave 0.73 uA at ss_cold and 1.08 uA at ff_hot
      - ff_hot
    * - systematic comparator offset, drawn cell, at 1.45, 1.6 and 1.98 V (mV)
      - -0.003 to 0.012
-     - -0.013 to 0.008
-     - 0.002 to 0.017
+     - -0.008 to 0.008
+     - 0.002 to 0.022
    * - divider TAP/VDD at code 16, drawn cell
      - 0.56197
      - 0.56192

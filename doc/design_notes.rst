@@ -445,7 +445,9 @@ Benches
   faults side by side with two workers each, and keeps two even after the short ones end, so
   the trip_fall fault's 30 runs of the trip bench (60 to 124 s each with the fault planted)
   took 22.5 minutes on their own. Most of a trip run is its 29 operating points at about 3 s
-  each. signoff/pending lists the overrun as ci_time.
+  each. signoff/pending listed the overrun as ci_time. Later runs on 8 cores took 15.1 to 16.4
+  minutes (798a321, 8421cce) and then 14.5 and 14.0 minutes (284e947, 4bab621), within the 15
+  set, so the row was removed; the margin is under a minute.
 
 Benches that carry their solution
 ---------------------------------
